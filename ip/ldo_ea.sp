@@ -1,0 +1,53 @@
+.subckt ldo_ea VIN GND INP INN GATE CBN CBP IEN IEP ENA ENB
+
+* BIAS REFERENCES
+XMNB NB IEN GND GND sg13_hv_nmos w=18u l=2u            ; NMOS unit, gm/ID 14 at 5 uA
+XMNBC IEN VCN NB GND sg13_hv_nmos w=4u l=0.5u          ; holds NB at the level of CBN
+XMPB PB IEP VIN VIN sg13_hv_pmos w=16u l=1u ng=2       ; PMOS unit, gm/ID 12 at 5 uA
+XMPBC IEP VCP PB VIN sg13_hv_pmos w=10u l=0.5u ng=2    ; holds PB at the level of CBP
+
+* CASCODE BIAS
+XMPCS VCN IEP VIN VIN sg13_hv_pmos w=8u l=1u           ; 2.5 uA
+XMNCB VCN VCN GND GND sg13_hv_nmos w=0.8u l=2u         ; gm/ID 5, VCN one Vdsat above the buffer's VGS
+XMNCS VCP IEN GND GND sg13_hv_nmos w=9u l=2u           ; 2.5 uA
+XMPCB VCP VCP VIN VIN sg13_hv_pmos w=4u l=2u           ; gm/ID 6, VCP one Vdsat below the buffer's gate
+
+* STAGE 1
+XMT TAIL IEN GND GND sg13_hv_nmos w=14.4u l=2u ng=2    ; 4 uA, saturated down to a 0.19 V tail at ss -40 C, 1.6 V
+XM1 D1 INP TAIL GND sg13_hv_nmos w=16u l=4u ng=4       ; 64 um2, gm/ID 14, gm sets the light-load crossover
+XM2 D2 INN TAIL GND sg13_hv_nmos w=16u l=4u ng=4
+XMP1 P1 D1 VIN VIN sg13_hv_pmos w=16u l=1u ng=2        ; diode loads keep stage 1 wideband
+XMP1C D1 VCP P1 VIN sg13_hv_pmos w=10u l=0.5u ng=2
+XMP2 P2 D2 VIN VIN sg13_hv_pmos w=16u l=1u ng=2
+XMP2C D2 VCP P2 VIN sg13_hv_pmos w=10u l=0.5u ng=2     ; cascoded diodes copy at the output's VSD
+
+* NMOS-SIDE MIRROR
+XMP3 P3 D1 VIN VIN sg13_hv_pmos w=16u l=1u ng=2
+XMP3C D3 VCP P3 VIN sg13_hv_pmos w=10u l=0.5u ng=2     ; keeps the copy of M1's current independent of VIN
+XMN3 N3 D3 GND GND sg13_hv_nmos w=18u l=2u
+XMN3C D3 VCN N3 GND sg13_hv_nmos w=4u l=0.5u
+
+* OUTPUT BRANCH
+XMPO CBP D2 VIN VIN sg13_hv_pmos w=16u l=1u ng=2       ; B = 1
+XMPF CBP IEP VIN VIN sg13_hv_pmos w=64u l=1u ng=8      ; fixed 20 uA keeps both buffers biased while GATE slews
+XMPC GATE VCP CBP VIN sg13_hv_pmos w=48u l=0.5u ng=8   ; PMOS current buffer, gm 300 uS at 24 uA
+XMNC GATE VCN CBN GND sg13_hv_nmos w=20u l=0.5u ng=4   ; NMOS current buffer, gm 387 uS at 24 uA
+XMNF CBN IEN GND GND sg13_hv_nmos w=72u l=2u ng=4      ; fixed 20 uA
+XMNO CBN D3 GND GND sg13_hv_nmos w=18u l=2u            ; B = 1, pull-down limited to 24 uA
+
+* DISABLE
+XMPU GATE ENA VIN VIN sg13_hv_pmos w=2u l=0.45u        ; holds the pass device off
+XMSN IEN ENB GND GND sg13_hv_nmos w=1u l=0.45u
+XMS3 D3 ENB GND GND sg13_hv_nmos w=1u l=0.45u
+XMS1 D1 ENA VIN VIN sg13_hv_pmos w=1u l=0.45u
+XMS2 D2 ENA VIN VIN sg13_hv_pmos w=1u l=0.45u
+
+* WIRE LOADS
+XCW1 GATE GND cparasitic c=20f
+XCW2 CBN GND cparasitic c=5f
+XCW3 CBP GND cparasitic c=5f
+XCW4 D1 GND cparasitic c=5f
+XCW5 D2 GND cparasitic c=5f
+XCW6 D3 GND cparasitic c=5f
+XCW7 TAIL GND cparasitic c=5f
+.ends ldo_ea

@@ -1,0 +1,75 @@
+* LEVEL SHIFT
+.subckt ldo_test_shift IN INB ON OFF VIN VOUT GND ENA ENB
+
+* inverter on VOUT
+XPI INB IN VOUT VOUT sg13_hv_pmos w=1u l=0.5u   ; logic speed only
+XNI INB IN GND GND sg13_hv_nmos w=0.5u l=0.5u
+
+* cross-coupled latch on VIN
+XPA ON OFF VIN VIN sg13_hv_pmos w=0.3u l=4u     ; weak, so a 1.2 V pull-down wins at ss -40 C and VIN 3.6 V
+XPB OFF ON VIN VIN sg13_hv_pmos w=0.3u l=4u
+XNA OFF IN SET GND sg13_hv_nmos w=2u l=0.5u     ; Vgs is only VOUT
+XNE SET ENA GND GND sg13_hv_nmos w=2u l=0.5u    ; IN counts only while ENA is high
+XNB ON INB GND GND sg13_hv_nmos w=2u l=0.5u
+XND ON ENB GND GND sg13_hv_nmos w=1u l=0.5u     ; forces OFF while disabled, whatever IN and VOUT do
+
+XCON ON GND cparasitic c=3f
+XCOFF OFF GND cparasitic c=3f
+.ends ldo_test_shift
+
+
+.subckt ldo_test VIN VOUT GND VFB ATEST ASENSE LOAD_ON BUF_ON ITN ITP ENA ENB
+
+* ENABLES
+XSHIFTLOAD LOAD_ON LOAD_ONB LOAD_EN LOAD_DIS VIN VOUT GND ENA ENB ldo_test_shift
+XSHIFTBUF BUF_ON BUF_ONB BUF_EN BUF_DIS VIN VOUT GND ENA ENB ldo_test_shift
+
+* LOAD REFERENCE
+* ITN is cut here rather than diverted, so the bias mirror saturates and carries nothing while the load is off.
+XTN ITN LOAD_EN REF GND sg13_hv_nmos w=4u l=0.5u       ; carries 5 uA at high VIN
+XTP ITN LOAD_DIS REF ITN sg13_hv_pmos w=10u l=0.5u     ; own well on ITN, so at VIN 1.6 V the pin sits only 40 mV above REF
+XNCR REF VOUT CASR GND sg13_hv_nmos w=4u l=0.5u        ; cascode on VOUT, copies the load's drain voltage onto XNR
+XNR CASR REF GND GND sg13_hv_nmos w=4u l=1u            ; unit finger, 5 uA, Vgs 0.65 to 0.85 V over corners
+
+* RAMP
+* The gate of the load swings through R_ramp and its own 2400 um^2 of gate, so the current ramps over about 2 us both ways.
+XRRAMP REF GATE GND rppd w=0.5u l=173u                 ; 90 kohm, 10-90% in 2.0 to 2.4 us on, 1.4 to 1.7 us off
+XNWEAK GATE LOAD_ONB GND GND sg13_hv_nmos w=0.15u l=40u   ; sub-uA pull-down, clears the tail within 40 us
+XNHARD GATE ENB GND GND sg13_hv_nmos w=1u l=0.5u       ; hard off while disabled
+XCGATE GATE GND cparasitic c=20f
+
+* LOAD MIRROR
+XNCO VOUT VOUT CASO GND sg13_hv_nmos w=2400u l=0.5u ng=600   ; gate at VOUT keeps XNO at 0.33 to 0.5 V Vds
+XNO CASO GATE GND GND sg13_hv_nmos w=2400u l=1u ng=600       ; 600 unit fingers of XNR, 3 mA
+XCCASO CASO GND cparasitic c=20f
+
+* BUFFER BIAS
+XSPN ITP BUF_EN PBIAS GND sg13_hv_nmos w=2u l=0.5u     ; ITP pin stays above 0.6 V at VIN 1.6 V
+XSPP ITP BUF_DIS PBIAS VIN sg13_hv_pmos w=1u l=0.5u
+XPUP PBIAS BUF_EN VIN VIN sg13_hv_pmos w=1u l=0.5u     ; parks PBIAS at VIN while off
+XPB PBIAS PBIAS VIN VIN sg13_hv_pmos w=16u l=2u        ; 5 uA diode for ITP, Vsg 0.7 to 0.95 V
+XPT NBIAS PBIAS VIN VIN sg13_hv_pmos w=16u l=2u        ; 5 uA copy
+XNB NBIAS NBIAS GND GND sg13_hv_nmos w=10u l=2u ng=2   ; 5 uA, Vgs 0.6 to 0.8 V
+XNBD NBIAS BUF_DIS GND GND sg13_hv_nmos w=1u l=0.5u
+XNT TAIL NBIAS GND GND sg13_hv_nmos w=5u l=2u          ; 2.5 uA tail, Vdsat near 0.1 V for the 0.26 V tail at ss -40 C
+XNS ATEST NBIAS GND GND sg13_hv_nmos w=20u l=2u ng=4   ; 10 uA sink, keeps stage 2 biased without the pin load
+XCPBIAS PBIAS GND cparasitic c=5f
+XCNBIAS NBIAS GND cparasitic c=5f
+
+* BUFFER STAGE 1
+XN1 OUT1 VFB TAIL GND sg13_hv_nmos w=40u l=2.5u ng=4   ; 100 um^2 for 1 mV sigma, weak inversion for headroom and under 0.2 pF at VFB
+XN2 MIR ASENSE TAIL GND sg13_hv_nmos w=40u l=2.5u ng=4
+XP1 OUT1 MIR VIN VIN sg13_hv_pmos w=10u l=4u ng=2      ; Vsg 0.92 V at ss -40 C leaves 0.4 V on XN2 at VIN 1.6 V
+XP2 MIR MIR VIN VIN sg13_hv_pmos w=10u l=4u ng=2
+XPOFF OUT1 BUF_EN VIN VIN sg13_hv_pmos w=1u l=0.5u     ; holds stage 2 off
+XCOUT1 OUT1 GND cparasitic c=5f
+XCMIR MIR GND cparasitic c=5f
+XCTAIL TAIL GND cparasitic c=5f
+
+* BUFFER STAGE 2
+XPO ATEST OUT1 VIN VIN sg13_hv_pmos w=200u l=1u ng=20  ; 110 uA at 1.0 V out, Vsd 0.6 V at VIN 1.6 V
+XRZ OUT1 ZERO GND rppd w=1u l=19.2u                    ; 5 kohm, pushes the Miller zero into the left half plane
+XCC ZERO ATEST cap_cmim w=57.7u l=57.7u                ; 5 pF, unity gain near 0.8 MHz, 65 deg margin at tt
+XCATEST ATEST GND cparasitic c=20f
+
+.ends ldo_test
