@@ -24,8 +24,7 @@ XMP2C D2 VCP P2 VIN sg13_hv_pmos w=10u l=0.5u ng=2     ; cascoded diodes copy at
 * NMOS-SIDE MIRROR
 XMP3 P3 D1 VIN VIN sg13_hv_pmos w=16u l=1u ng=2
 XMP3C D3 VCP P3 VIN sg13_hv_pmos w=10u l=0.5u ng=2     ; keeps the copy of M1's current independent of VIN
-XMN3 N3 D3 GND GND sg13_hv_nmos w=18u l=2u
-XMN3C D3 VCN N3 GND sg13_hv_nmos w=4u l=0.5u
+XMN3 D3 D3 GND GND sg13_hv_nmos w=18u l=2u            ; plain diode, a cascode here overshot at turn-on
 
 * OUTPUT BRANCH
 XMPO CBP D2 VIN VIN sg13_hv_pmos w=16u l=1u ng=2       ; B = 1
@@ -33,7 +32,7 @@ XMPF CBP IEP VIN VIN sg13_hv_pmos w=64u l=1u ng=8      ; fixed 20 uA keeps both 
 XMPC GATE VCP CBP VIN sg13_hv_pmos w=48u l=0.5u ng=8   ; PMOS current buffer, gm 300 uS at 24 uA
 XMNC GATE VCN CBN GND sg13_hv_nmos w=20u l=0.5u ng=4   ; NMOS current buffer, gm 387 uS at 24 uA
 XMNF CBN IEN GND GND sg13_hv_nmos w=72u l=2u ng=4      ; fixed 20 uA
-XMNO CBN D3 GND GND sg13_hv_nmos w=18u l=2u            ; B = 1, pull-down limited to 24 uA
+XMNO CBN D3 GND GND sg13_hv_nmos w=19u l=2u            ; 5% over B = 1 makes up its CLM loss at VDS 0.2 V
 
 * DISABLE
 XMPU GATE ENA VIN VIN sg13_hv_pmos w=2u l=0.45u        ; holds the pass device off
@@ -41,6 +40,11 @@ XMSN IEN ENB GND GND sg13_hv_nmos w=1u l=0.45u
 XMS3 D3 ENB GND GND sg13_hv_nmos w=1u l=0.45u
 XMS1 D1 ENA VIN VIN sg13_hv_pmos w=1u l=0.45u
 XMS2 D2 ENA VIN VIN sg13_hv_pmos w=1u l=0.45u
+
+* Hold the buffers' sources at their enabled levels, because CC2 charged from
+* GATE at turn-on pulled GATE down by 1.4 V and VOUT to 2.3 V at tt.
+XMSP CBP ENA VIN VIN sg13_hv_pmos w=2u l=0.45u
+XMSN2 CBN ENB GND GND sg13_hv_nmos w=1u l=0.45u
 
 * WIRE LOADS
 XCW1 GATE GND cparasitic c=20f
