@@ -5,6 +5,7 @@
 VIN vin 0 {vdd}
 VREFS vrefs 0 1.0
 RREF vrefs vref 10k
+CREF vref 0 1p                                  ; pin and wire
 IBIAS 0 ibias 5u
 RBIAS ibias 0 100meg
 VEN ens 0 0.9
@@ -18,10 +19,11 @@ RTM1 tm1s tm1 1k
 XDUT vin 0 vout vref ibias en tm1 tm0 atest ldo_top
 RATEST atest 0 10k
 CATEST atest 0 100p
+
 ILOAD vout 0 0
 
 .control
-dc VIN 1.6 3.6 0.1 ILOAD 0 3m 0.5m
+dc VIN 3.6 1.6 -0.1 ILOAD 0 3m 0.5m
 let dev = (v(vout) - 1.2) / 1.2 * 100
 let err = (v(xdut.vfb) - v(vref)) * 1000
 let vmax = vecmax(dev)

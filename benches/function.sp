@@ -8,6 +8,7 @@
 VIN vin 0 pwl(0 0 5u {vdd})
 VREFS vrefs 0 1.0
 RREF vrefs vref 10k
+CREF vref 0 1p                                  ; pin and wire
 IBIAS 0 ibias 5u
 RBIAS ibias 0 100meg
 VEN ens 0 pwl(0 0.3 10u 0.3 10.01u 0.9 80u 0.9 80.01u 0.3)
@@ -22,9 +23,11 @@ XDUT vin 0 vout vref ibias en tm1 tm0 atest ldo_top
 RATEST atest 0 10k
 CATEST atest 0 100p
 
-.save v(vout) v(ibias) v(xdut.ena) v(atest) i(vin)
 .control
 tran 20n 100u uic
+
+* Every node is kept, since the spread of all node voltages bounds each device's voltages
+write function.raw
 let err = abs(v(vout) - 1.2) / 1.2 * 100
 
 * SETTLED WINDOWS

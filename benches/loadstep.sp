@@ -5,6 +5,7 @@
 VIN vin 0 {vdd}
 VREFS vrefs 0 1.0
 RREF vrefs vref 10k
+CREF vref 0 1p                                  ; pin and wire
 IBIAS 0 ibias 5u
 RBIAS ibias 0 100meg
 VEN ens 0 0.9
@@ -18,6 +19,7 @@ RTM1 tm1s tm1 1k
 XDUT vin 0 vout vref ibias en tm1 tm0 atest ldo_top
 RATEST atest 0 10k
 CATEST atest 0 100p
+
 ILOAD vout 0 pwl(0 0.1m 5u 0.1m 6u 3m 15u 3m 16u 0.1m)
 
 .save v(vout) v(xdut.gate)

@@ -7,6 +7,7 @@
 VIN vin 0 {vdd}
 VREFS vrefs 0 1.0
 RREF vrefs vref 10k
+CREF vref 0 1p                                  ; pin and wire
 IBIAS 0 ibias 5u
 RBIAS ibias 0 100meg
 VEN ens 0 0.9
@@ -27,6 +28,7 @@ XTEST vin vout 0 vfb atest atest load_on buf_on itn itp ena enb ldo_test
 XCTRL vout 0 en tm1 tm0 load_on buf_on ldo_ctrl
 RATEST atest 0 10k
 CATEST atest 0 100p
+
 
 * PROBES
 * Tian's two-run probe at GATE, and a second one at VFB for comparison.

@@ -8,6 +8,7 @@
 VIN vin 0 pwl(0 0 5u {vdd})
 VREFS vrefs 0 1.0
 RREF vrefs vref 10k
+CREF vref 0 1p                                  ; pin and wire
 IBIAS 0 ibias pwl(0 0 {tbias} 0 {tbias+1u} 5u)
 RBIAS ibias 0 100meg
 VEN ens 0 pwl(0 0.3 {ten} 0.3 {ten+10n} {enlate})

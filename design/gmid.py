@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID sizing tables for the IHP SG13G2 MOS devices (ngspice + PSP103 OSDI).
-
-    python3 design/gmid.py            # regenerate design/gmid_<device>.csv and design/gmid.png
-    python3 design/gmid.py --corners  # also print the hv thresholds at ss -40 C and ff 125 C
-
-Other scripts:  from gmid import lookup;  lookup("sg13_hv_nmos", 1.0, 15)
-returns ID/W (A/um), intrinsic gain gm/gds, fT (Hz), |VGS| (V) and vth (V) at that gm/ID.
-
-Bias: W = 10 um, |VDS| = 0.6 V, source = bulk; |VGS| from 0 to 1.8 V in 10 mV steps.
-PMOS is mirrored (source and bulk at the top rail), and its VGS, ID and vth are magnitudes.
-Cgg is the total gate capacitance, intrinsic plus overlap (PSP's cgg + cgsol + cgdol, which
-matches an AC measurement of the gate); fT = gm / (2 pi Cgg). vth is the model's own (PSP "vth").
-"""
+"""gm/ID sizing tables of the SG13G2 MOS devices at tt, 27 C, from ngspice."""
 import csv
 import math
 import os
@@ -248,13 +236,17 @@ def plot(tabs, path):
 
 
 def main(argv):
+    out = HERE
+    if "--out" in argv:
+        out = argv[argv.index("--out") + 1]
+        os.makedirs(out, exist_ok=True)
     tabs = tables(simulate(list(DEVICES)), list(DEVICES))
     for d, by_l in tabs.items():
         if not by_l:
             raise GmidError("empty table for %s" % d)
-        write_csv(csv_path(d), d, by_l)
+        write_csv(os.path.join(out, os.path.basename(csv_path(d))), d, by_l)
         print("%s: vth at tt 27 C: %s" % (d, ", ".join("L=%g %.3f V" % (l, vth_at(t)) for l, t in sorted(by_l.items()))))
-    plot(tabs, os.path.join(HERE, "gmid.png"))
+    plot(tabs, os.path.join(out, "gmid.png"))
     _cache.clear()
     if "--corners" in argv:
         hv = ["sg13_hv_nmos", "sg13_hv_pmos"]

@@ -28,16 +28,26 @@ XMN3 D3 D3 GND GND sg13_hv_nmos w=18u l=2u            ; plain diode, a cascode h
 
 * OUTPUT BRANCH
 XMPO CBP D2 VIN VIN sg13_hv_pmos w=16u l=1u ng=2       ; B = 1
-XMPF CBP IEP VIN VIN sg13_hv_pmos w=64u l=1u ng=8      ; fixed 20 uA keeps both buffers biased while GATE slews
-XMPC GATE VCP CBP VIN sg13_hv_pmos w=48u l=0.5u ng=8   ; PMOS current buffer, gm 300 uS at 24 uA
-XMNC GATE VCN CBN GND sg13_hv_nmos w=20u l=0.5u ng=4   ; NMOS current buffer, gm 387 uS at 24 uA
-XMNF CBN IEN GND GND sg13_hv_nmos w=72u l=2u ng=4      ; fixed 20 uA
-XMNO CBN D3 GND GND sg13_hv_nmos w=19u l=2u            ; 5% over B = 1 makes up its CLM loss at VDS 0.2 V
+XMPF CBP IEP VIN VIN sg13_hv_pmos w=200u l=3.5u ng=20  ; fixed 14 uA, 700 um2 for 0.2% sigma at VSD 0.17 V
+XMPC GATE VCP CBP VIN sg13_hv_pmos w=48u l=0.5u ng=8   ; PMOS current buffer, gm 230 uS at 16 uA
+XMNC GATE VCN CBN GND sg13_hv_nmos w=24u l=0.5u ng=4   ; NMOS current buffer, gm 305 uS at 16 uA
+XMNF CBN NF GND GND sg13_hv_nmos w=250u l=8u ng=25     ; copy of XMPR, 2000 um2 for 0.2% sigma
+XMNO CBN D3 GND GND sg13_hv_nmos w=18u l=2u            ; B = 1
+
+* FIXED SINK REFERENCE
+* The sink is a copy of a replica of XMPF rather than of IEN, so the two 14 uA
+* currents share one reference and only the four large devices set their
+* difference. Every microampere of difference moves VFB by 37 mV.
+XMPR PR IEP VIN VIN sg13_hv_pmos w=200u l=3.5u ng=20   ; same as XMPF
+XMPRC NF VCP PR VIN sg13_hv_pmos w=48u l=0.5u ng=8     ; holds PR at the level of CBP
+XMND ND NF GND GND sg13_hv_nmos w=250u l=8u ng=25      ; same as XMNF
+XMNDC NF VCN ND GND sg13_hv_nmos w=24u l=0.5u ng=4     ; holds ND at the level of CBN
 
 * DISABLE
 XMPU GATE ENA VIN VIN sg13_hv_pmos w=2u l=0.45u        ; holds the pass device off
 XMSN IEN ENB GND GND sg13_hv_nmos w=1u l=0.45u
 XMS3 D3 ENB GND GND sg13_hv_nmos w=1u l=0.45u
+XMSF NF ENB GND GND sg13_hv_nmos w=1u l=0.45u
 XMS1 D1 ENA VIN VIN sg13_hv_pmos w=1u l=0.45u
 XMS2 D2 ENA VIN VIN sg13_hv_pmos w=1u l=0.45u
 
@@ -54,4 +64,5 @@ XCW4 D1 GND cparasitic c=5f
 XCW5 D2 GND cparasitic c=5f
 XCW6 D3 GND cparasitic c=5f
 XCW7 TAIL GND cparasitic c=5f
+XCW8 NF GND cparasitic c=5f
 .ends ldo_ea

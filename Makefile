@@ -1,0 +1,59 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/ldo.toml
+REVIEW := design/review.toml
+BUILD := build/generated
+
+.PHONY: all deps tools generated sim check test signoff pending review crossings plots clean
+
+all: sim
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# Every tool the flow needs must be on the machine, since a missing one must stop the run
+tools:
+	@for tool in ngspice $(SIGNOFF) $(PYTHON); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+
+# GENERATED FILES
+# The committed tables and netlists must be what their scripts make now.
+generated: deps tools
+	mkdir -p $(BUILD)
+	$(PYTHON) design/cout.py $(BUILD)/ldo_cout.sp
+	cmp $(BUILD)/ldo_cout.sp ip/ldo_cout.sp
+	$(PYTHON) design/gmid.py --out $(BUILD)
+	for table in design/gmid_*.csv; do cmp $$table $(BUILD)/$$(basename $$table) || exit 1; done
+
+sim: deps tools
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+signoff: generated
+	$(SIGNOFF) run $(CONFIG)
+
+check: test generated pending
+	$(SIGNOFF) run $(CONFIG)
+
+# DESIGN RUNS OUTSIDE CI
+review: deps tools
+	$(SIGNOFF) sim $(REVIEW) hcc_sign --corner tt
+	$(SIGNOFF) sim $(REVIEW) pass_leak --corner ff_hot
+
+crossings: deps tools
+	for corner in ss_hot ff_cold ff_hot_low tt_rc_wcs tt_rc_bcs; do \
+	  for bench in accuracy stability loadstep startup readout buffer_loop; do \
+	    $(SIGNOFF) sim $(REVIEW) $$bench --corner $$corner --samples 0 || exit 1; done; done
+
+plots: deps
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

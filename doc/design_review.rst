@@ -1,0 +1,179 @@
+Design review
+=============
+
+The plan was reviewed before circuit work, and the plan's findings 1 to 13
+are kept below with the test or run that covers each. A second reading of
+the plan added cases S1 to S3. Every result names the run that produced it:
+``signoff run signoff/ldo.toml`` (the CI run, schematic netlists, three
+corners with mismatch samples where a row asks for them), ``signoff sim`` of
+one bench at one corner, or a design run of ``design/review.toml``
+(``make review``).
+
+Findings of the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 1
+     - Three high-impedance nodes inside the compensation loop gave
+       right-half-plane poles.
+     - high
+     - The two current buffers are the NMOS and PMOS cascodes of the
+       output branch and deliver CC1 and CC2 into GATE. Stage 1 is a
+       current-mode stage with diode loads.
+     - ``stability`` at every corner, Tian probe at GATE, loads 0 to 3 mA,
+       TM = 00 and 10. ``loadstep`` waveform at tt.
+     - See the phase margin row of the CI run. The load step at tt settles
+       with no ringing (waveform of ``signoff sim ... loadstep --corner tt``).
+   * - 2
+     - The two buffers' paths cancelled.
+     - medium
+     - Both buffers act on GATE with the same sign.
+     - ``hcc_sign`` of ``design/review.toml`` at tt: AC from the capacitors'
+       VOUT plate to GATE through CC1 alone and CC2 alone, main loop open.
+     - At 1 MHz CC1 alone gives +18.0 degrees at 23.5 dB, CC2 alone +22.2
+       degrees at 22.9 dB. The signs agree.
+   * - 3
+     - A stability bench broken at VFB only hides an unstable local loop.
+     - high
+     - Tian probe at GATE, where every loop passes, with the VFB reading
+       printed beside it as ``pm_vfb_deg``.
+     - ``stability`` and the planted fault ``cc2_to_gate`` (CC2 returned to
+       GATE), aimed at the phase margin row.
+     - With the fault the margin at tt falls to 43.1 degrees
+       (``signoff sim`` of the patched copy at tt). The fault check of the
+       CI run is reported in its ``faults`` group.
+   * - 4
+     - Start-up ran VOUT towards VIN.
+     - high
+     - A rising VOUT pulls GATE up through both buffers, and the pull-down of
+       the output branch is limited. Two more start-up faults were found and
+       fixed (see ``doc/failures.rst``): CBP floating while disabled, and a
+       cascoded NMOS-side diode that overshot at turn-on.
+     - ``startup`` at every corner, VIN 3.6 V, 0 mA.
+     - See the start-up rows of the CI run.
+   * - 5
+     - A pass device sized on the -2% line saturates the loop at ss,
+       1.6 V.
+     - high
+     - Width for 3.35 mA at VIN 1.6 V, VOUT 1.2 V, GATE 0.4 V at ss -40 C
+       and ss 125 C (480 um at 0.45 um).
+     - DC run of ``ldo_pass`` with GATE at 0.4 V. ``accuracy`` at ss_cold
+       prints ``gate_min_v``.
+     - 3.97 mA at ss -40 C and 4.50 mA at ss 125 C (ngspice DC run of the
+       device at W = 480 um). ``gate_min_v`` is 0.46 V at ss_cold, 3 mA,
+       1.6 V (``signoff sim``, no mismatch). The crossing ss 125 C, 1.6 V is
+       in ``make crossings``, which has not been run yet.
+   * - 6
+     - Light-load leakage judged at the wrong gate voltage.
+     - medium
+     - The pass current at ff, 125 C, VSG 0.2 V, VSD 2.4 V stays under
+       13 uA.
+     - ``pass_leak`` of ``design/review.toml`` at ff_hot. ``accuracy`` at
+       ff_hot covers 0 mA at 3.6 V.
+     - 1.55 uA.
+   * - 7
+     - A test load switched at logic speed drops VOUT by volts.
+     - medium
+     - The load ramps over at least 1 us. The function figure is taken in
+       settled windows and the dip at each TM edge is printed.
+     - ``function`` at every corner.
+     - The load rises in 2.1 to 2.3 us and falls in 1.4 to 1.6 us (block
+       runs of ``ldo_test``). Dips at the TM edges are printed by
+       ``function``. The largest is at TM = 10, where the load turns off
+       and the buffer turns on together.
+   * - 8
+     - Disabled bias state undefined.
+     - medium
+     - The IBIAS diode and the EN receiver stay on. Only the branches
+       feeding ldo_ea, ldo_test and the gate pull-up are switched.
+     - ``startup`` and ``function`` print V(IBIAS) and ENA before EN rises.
+       ``function`` ends with EN low for 20 us.
+     - V(IBIAS) is 0.85 to 1.01 V and ENA is at 0 V before EN rises, and
+       VOUT is under 6 mV at the end of the EN-low window (CI run).
+   * - 9
+     - VIN of 3.6 V is above the models' 3.3 V.
+     - medium
+     - No device should see more than VIN. The datasheet states the 9%
+       exposure.
+     - ``function`` prints ``device_voltage_bound_v``, the largest spread
+       of all node voltages through the run, which bounds every device's
+       VDS, VGS and VGD. Own row ``device_voltage`` at most 3.6 V.
+     - Not met. At ff_hot the bound is 4.23 V just after EN falls, because
+       the cut bias lines ITN and ITP float and are kicked 0.3 to 0.5 V
+       beyond the rails. The row stands in ``signoff/pending``.
+   * - 10
+     - The CPU budget assumed 5 s a run.
+     - low
+     - Every bench is timed once at ss_cold, transients have short fixed
+       stop times, and DC figures come from DC decks.
+     - One timed ``signoff run``, and each bench at ss_cold.
+     - See the README for the CI time. Bench times at ss_cold are listed
+       below.
+   * - 11
+     - The buffer's input on VFB eats the phase-margin allowance.
+     - low
+     - The stability bench runs the whole regulator with ldo_test attached,
+       with TM = 00 and TM = 10.
+     - ``stability`` at every corner, both test modes.
+     - Both modes are part of the phase margin row of the CI run.
+   * - 12
+     - Regulation budgeted on loop gain.
+     - low
+     - EA gain from VFB to GATE of 60 dB or more at every point.
+     - ``accuracy`` prints V(VFB) - V(VREF) and V(GATE).
+     - Without mismatch GATE moves 2.46 V and V(VFB) - V(VREF) spans
+       -5.8 to +4.8 mV at the three corners, about 48 dB. The 60 dB target
+       is missed, while the output stays within -0.58 to +0.48% without
+       mismatch (``signoff sim ... accuracy --samples 0``).
+   * - 13
+     - The model lacked node capacitances and the output range.
+     - low
+     - The model's parameters include them.
+     - The model comes later.
+     - Not built. Listed in ``signoff/pending``.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Test or run and result
+   * - S1
+     - Benches that name ldo_ea and ldo_hcc never see the extracted core.
+     - Every bench instantiates ``ldo_core`` (through ``ldo_top``, or
+       directly where a probe must sit in a wire). A configuration of kind
+       analog for ``ldo_core``, running ``stability`` and ``loadstep`` on
+       its extracted netlist with ``ldo_pass`` and ``ldo_cout`` in place,
+       comes with the drawn core.
+     - The analog configuration is not built yet and stands in
+       ``signoff/pending``.
+   * - S2
+     - With VIN up before IBIAS, GATE floats and VOUT can go towards VIN.
+     - ``ldo_bias`` holds ENA low, and so the GATE pull-up on, until a
+       mirrored copy of IBIAS flows, whatever EN does.
+     - ``startup`` adds two power-ups with IBIAS 10 us after VIN, EN high
+       and EN low. Own rows ``off_without_bias_en_high``,
+       ``off_without_bias_en_low`` and ``peak_bias_late`` (CI run).
+   * - S3
+     - A regulator that never turns off passes every row.
+     - ``late_error_pct`` and ``vout_error_pct`` read 100% when VOUT
+       exceeds 0.1 V before EN rises or at the end of the EN-low window.
+       EN and TM are driven between 0.3 V and 0.9 V.
+     - With the EN receiver's gate tied to VIN in a copy of the tree,
+       ``startup`` at tt gives ``late_error_pct = 100`` with VOUT at 1.224 V
+       before EN rises (``signoff sim``). Own rows ``off_before_enable``
+       and ``off_after_disable`` (CI run).

@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each entry is a failure met in simulation, its cause and the fix that went in.
+
+Error amplifier and compensation
+--------------------------------
+
+- **Phase margin 21 to 26 degrees at 1.6 V and 1 mA, 22 degrees at 0 mA.**
+  The local loop through the pass device, CC and the current buffers crossed
+  at 20 to 30 MHz, above the buffers' own pole at gm/CC. The error amplifier
+  also had too much gm for the CC it drove. Fix: a fixed 20 uA in both
+  buffers on top of the mirrored signal current, a lower-gm input pair, and
+  CC1 + CC2 of 1.74 pF.
+- **Operating point latched with VOUT at 0 V.** VCN was too low for the NMOS
+  buffer to carry what its sinks demanded, so CBN collapsed and GATE could not
+  be pulled down. Fix: cascode bias diodes at gm/ID 5 to 6, one Vdsat above
+  and below the buffers' gates.
+- **Output 40 to 200 mV off the 1.2 V target.** The fixed source and sink work
+  at 0.2 V while their reference diodes sat at VGS, and the mismatch of
+  channel-length modulation on 20 uA was referred to the input. Fix:
+  wide-swing cascoded references (MNBC, MPBC, MP1C to MP3C) that hold the
+  reference devices at the output's VDS.
+- **Error amplifier gain of about 40 dB, 25 mV of line error.** The NMOS
+  mirrors at L = 1 um had too little output resistance at VDS 0.2 V. Fix: the
+  NMOS mirror family at L = 2 um with widths doubled.
+- **Input pair tail in triode (0.04 V at ss, -40 C, 1.6 V).** A 6/7 pair
+  needed 0.95 V of VGS at a 1.0 V common mode. Fix: a 16/4 pair at 2 uA a
+  side on a 4 uA tail, which leaves 0.19 V across the tail.
+
+Start-up
+--------
+
+- **Output peak 2.33 V at tt.** While disabled, CBP floated down to 0.5 V,
+  and at turn-on CC2 was charged from GATE through the PMOS buffer, which
+  pulled GATE down 1.4 V. Fix: CBP held at VIN and CBN at GND while disabled.
+- **Output peak 1.56 V at ff_hot.** The cascoded diode of the NMOS-side
+  mirror (MN3C) stayed off until VCN came up, so D3 rose to 1.45 V and the
+  sink pulled GATE down. Fix: MN3 as a plain diode, with MNO 5% wider to make
+  up its channel-length loss at 0.2 V. A first try that brought IEP up before
+  IEN raised the peak to 3.3 V and was reverted.
+- **A self-cascoded MN3 moved the output 2 to 7% high.** The upper device put
+  the lower one into triode. The plain diode above was kept instead.
+
+Bias block
+----------
+
+- **ENA followed VIN up to 1.2 to 1.4 V at power-up with no IBIAS.** Below
+  about 1.3 V of VIN the long-channel pull-up could not lift NOBIAS. Fix:
+  cmim from NOBIAS (about 100 fF) and ENB (about 55 fF) to VIN.
+- **No operating point at ss, -40 C, 3.6 V with no IBIAS and EN low.** Every
+  node current was in femtoamps. The block's own DC test decks use
+  `rshunt=1e12`. The circuit was left unchanged.
+- **The first bias-detect pull-up was far too strong.** A single 0.5/20 PMOS
+  gave 2.3 to 3.6 uA at 3.6 V. Fix: four in series, under 0.92 uA against a
+  5 uA pull-down.
+
+Test block
+----------
+
+- **The 600:1 load mirror came out 5 to 7% low.** The unit and load fingers
+  differed (4 um against 10 um). Fix: load fingers of the same 4 um.
+- **The ITN switch dropped 0.3 V at ss, -40 C, 1.6 V.** The PMOS body effect
+  with its well on VIN. Fix: a 10 um switch with its well on ITN.
+- **Load off-ramp too fast with a hard pull-down, and a µA tail without one.**
+  Fix: a weak 0.15/40 pull-down gated at VOUT level, giving a 1.4 to 1.7 us
+  fall.
+- **Buffer phase margin of -10 degrees in its first block deck.** The cmim
+  size formula of that deck was wrong, so Cc was missing. Fix: side =
+  sqrt(C / 1.5 fF/um2).
