@@ -36,6 +36,7 @@ XNR CASR REF GND GND sg13_hv_nmos w=4u l=1u            ; unit finger, 5 uA, Vgs 
 XRRAMP REF GATE GND rppd w=0.5u l=173u                 ; 90 kohm, 10-90% in 2.0 to 2.4 us on, 1.4 to 1.7 us off
 XNWEAK GATE LOAD_ONB GND GND sg13_hv_nmos w=0.15u l=40u   ; sub-uA pull-down, clears the tail within 40 us
 XNHARD GATE ENB GND GND sg13_hv_nmos w=1u l=0.5u       ; hard off while disabled
+XNREF REF LOAD_ONB GND GND sg13_hv_nmos w=1u l=0.5u    ; reference held at GND while the load is off
 XCGATE GATE GND cparasitic c=20f
 
 * LOAD MIRROR
