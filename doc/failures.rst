@@ -24,6 +24,17 @@ Error amplifier and compensation
 - **Error amplifier gain of about 40 dB, 25 mV of line error.** The NMOS
   mirrors at L = 1 um had too little output resistance at VDS 0.2 V. Fix: the
   NMOS mirror family at L = 2 um with widths doubled.
+- **Output sigma of 2% under mismatch at every corner.** The fixed source
+  and sink came from the independent bias currents IEN and IEP, and their
+  difference was supplied by the input pair at about 27 uS (1% of MNF's width
+  moved VOUT by 8.7 mV). Fix: the sink copies a replica of the fixed source,
+  both in large long devices (700 and 2000 um2), at 14 uA. The output sigma
+  at tt fell from 2.52% to 0.36% (15 seeds, standalone ngspice runs of the
+  whole regulator).
+- **The replica's diode as a self-cascode sat in triode.** The sink came out
+  40% high and stage 1 railed. Fix: the diode cascoded by VCN, as XMNB.
+- **A fixed current of 5 uA took the 3 mA margin to 43.5 degrees.** Fix:
+  14 uA with the NMOS buffer widened to 24 um.
 - **Input pair tail in triode (0.04 V at ss, -40 C, 1.6 V).** A 6/7 pair
   needed 0.95 V of VGS at a 1.0 V common mode. Fix: a 16/4 pair at 2 uA a
   side on a 4 uA tail, which leaves 0.19 V across the tail.
@@ -41,6 +52,26 @@ Start-up
   IEN raised the peak to 3.3 V and was reverted.
 - **A self-cascoded MN3 moved the output 2 to 7% high.** The upper device put
   the lower one into triode. The plain diode above was kept instead.
+
+- **Clamps on ITN and ITP while disabled stopped the function transient.**
+  A PMOS to VIN and an NMOS to GND in ldo_bias, meant to keep the cut test
+  bias lines inside the rails, made the transient fail at the TM = 01 edge at
+  ff_hot. They were removed, and the device voltage bound stays open.
+
+Convergence
+-----------
+
+- **The DC operating point failed in 16 of 90 accuracy runs at ss_cold.**
+  With ldo_test removed every run converged. The test load's reference REF
+  and the load gate had no defined DC level while the load was off. Fix: an
+  NMOS that holds REF at GND while LOAD_ON is low. One run of 90 still fails.
+- **About one operating point in ten fails in some stability runs at
+  1.6 V.** No cause is found yet. Looser tolerances, nodesets, more
+  iterations and the transient-op settings each moved the failures between
+  samples without removing them.
+- **A start-up transient stopped at the arrival of IBIAS ("timestep too small"
+  at vref).** Fix: 1 pF at the VREF pin in every testbench, as the pin and
+  wire of the source.
 
 Bias block
 ----------
