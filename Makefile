@@ -4,7 +4,7 @@ CONFIG := signoff/ldo.toml
 REVIEW := design/review.toml
 BUILD := build/generated
 
-.PHONY: all deps tools generated sim check test signoff pending review crossings plots clean
+.PHONY: all deps tools generated sim check test signoff pending review crossings clean
 
 all: sim
 
@@ -51,9 +51,6 @@ crossings: deps tools
 	for corner in ss_hot ff_cold ff_hot_low tt_rc_wcs tt_rc_bcs; do \
 	  for bench in accuracy stability loadstep startup readout buffer_loop; do \
 	    $(SIGNOFF) sim $(REVIEW) $$bench --corner $$corner --samples 0 || exit 1; done; done
-
-plots: deps
-	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -56,7 +56,20 @@ Start-up
 - **Clamps on ITN and ITP while disabled stopped the function transient.**
   A PMOS to VIN and an NMOS to GND in ldo_bias, meant to keep the cut test
   bias lines inside the rails, made the transient fail at the TM = 01 edge at
-  ff_hot. They were removed, and the device voltage bound stays open.
+  ff_hot. They were removed at first. Put back once the start-up step and the
+  operating-point fallback below were in place, the same two keepers (1/0.5,
+  gated by ENA and ENB) run at every corner, and ITN now ends 0.09 V above
+  VIN at ff_hot instead of 0.37 V.
+- **The load switch's level shifter took its low node 0.5 V below GND.** When
+  the load turns off, the shifter's ON node falls 3.6 V in about 2 ns, and
+  the gate-drain capacitance of the weak latch PMOS kicks the undriven OFF
+  node down with it, so that PMOS saw 4.1 V from gate to source at ff_hot.
+  Fix: a 4/2 PMOS gate capacitor from each latch node to VIN, which is full
+  while its node is low.
+- **The device voltage bound is still above 3.6 V.** What remains are the
+  middle nodes of the self-cascode mirrors in ldo_bias, left floating when
+  EN falls, 0.1 V above VIN and 0.3 V below GND. No device sees that
+  spread, but the bound is the spread of all nodes, so the row stays open.
 
 Convergence
 -----------
@@ -65,10 +78,21 @@ Convergence
   With ldo_test removed every run converged. The test load's reference REF
   and the load gate had no defined DC level while the load was off. Fix: an
   NMOS that holds REF at GND while LOAD_ON is low. One run of 90 still fails.
-- **About one operating point in ten fails in some stability runs at
-  1.6 V.** No cause is found yet. Looser tolerances, nodesets, more
-  iterations and the transient-op settings each moved the failures between
-  samples without removing them.
+- **About one operating point in ten failed in some stability runs at
+  1.6 V, and a few readout, load-step and accuracy runs had none.** In each
+  the Newton iteration ran away inside the divider's rppd units (their
+  internal node reached the model's 9.9e9 V warning) and every node became
+  NaN. With ideal resistors in place of the rppd units the same run
+  converged. Nodesets at the regulated state doubled the failures, and
+  `rshunt` moved them between samples. Fix: gmin of 1e-11 S, which halved
+  them, and, where Newton, gmin and source stepping all fail, ngspice's
+  transient operating point in 10 ns steps for 40 us with the sources on
+  from the start (`optran` in the start-up file of the sign-off
+  configuration). Forced on a run that converges anyway, that transient
+  gave the same readout error to 1 uV and the same undershoot.
+- **The accuracy sweep lost its operating point when VIN jumped back from
+  1.6 to 3.6 V** at each new load. Fix: the load is the inner sweep, so VIN
+  moves by 0.1 V at each restart.
 - **A start-up transient stopped at the arrival of IBIAS ("timestep too small"
   at vref).** Fix: 1 pF at the VREF pin in every testbench, as the pin and
   wire of the source.

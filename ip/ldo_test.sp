@@ -15,6 +15,11 @@ XND ON ENB GND GND sg13_hv_nmos w=1u l=0.5u     ; forces OFF while disabled, wha
 
 XCON ON GND cparasitic c=3f
 XCOFF OFF GND cparasitic c=3f
+* Gate capacitors to VIN, full while their node is low: they hold a low latch
+* node against the Miller kick of the other one falling, which took it 0.5 V
+* below GND (XPA's gate 4.1 V from its source at ff 125 C).
+XCKON VIN ON VIN VIN sg13_hv_pmos w=4u l=2u          ; about 35 fF
+XCKOFF VIN OFF VIN VIN sg13_hv_pmos w=4u l=2u
 .ends ldo_test_shift
 
 
