@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before circuit work, and the plan's findings 1 to 13
 are kept below with the test or run that covers each. A second reading of
 the plan added cases S1 to S3. Every result names the run that produced it:
-``signoff run signoff/ldo.toml`` (the CI run, schematic netlists, three
-corners with mismatch samples where a row asks for them), ``signoff sim`` of
+``signoff run signoff/ldo.toml`` (the CI run by ``.ci/run`` on a clean
+clone at commit 430ac26, schematic netlists, three corners with mismatch
+samples where a row asks for them), ``signoff sim`` of
 one bench at one corner, or a design run of ``design/review.toml``
 (``make review``).
 
@@ -31,8 +32,10 @@ Findings of the plan
        current-mode stage with diode loads.
      - ``stability`` at every corner, Tian probe at GATE, loads 0 to 3 mA,
        TM = 00 and 10. ``loadstep`` waveform at tt.
-     - See the phase margin row of the CI run. The load step at tt settles
-       with no ringing (waveform of ``signoff sim ... loadstep --corner tt``).
+     - Phase margin at least 52.5 degrees over all 600 points (ff_hot,
+       1.6 V, sample 3) and undershoot at most 33.8 mV (CI run). The load
+       step at tt settles with no ringing (waveform of ``signoff sim ...
+       loadstep --corner tt``).
    * - 2
      - The two buffers' paths cancelled.
      - medium
@@ -49,8 +52,9 @@ Findings of the plan
      - ``stability`` and the planted fault ``cc2_to_gate`` (CC2 returned to
        GATE), aimed at the phase margin row.
      - With the fault the margin at tt falls to 43.1 degrees
-       (``signoff sim`` of the patched copy at tt). The fault check of the
-       CI run is reported in its ``faults`` group.
+       (``signoff sim`` of the patched copy at tt). The CI run catches it
+       in its ``faults`` group: 42.0 degrees at ff_hot, 1.6 V, sample 3,
+       with 96 of 600 points under 45.
    * - 4
      - Start-up ran VOUT towards VIN.
      - high
@@ -59,7 +63,8 @@ Findings of the plan
        fixed (see ``doc/failures.rst``): CBP floating while disabled, and a
        cascoded NMOS-side diode that overshot at turn-on.
      - ``startup`` at every corner, VIN 3.6 V, 0 mA.
-     - See the start-up rows of the CI run.
+     - Peak at most 1.236 V against 1.32 V, and within 2% of final from
+       20 us after enable, at every corner and sample (CI run).
    * - 5
      - A pass device sized on the -2% line saturates the loop at ss,
        1.6 V.
@@ -107,33 +112,44 @@ Findings of the plan
      - ``function`` prints ``device_voltage_bound_v``, the largest spread
        of all node voltages through the run, which bounds every device's
        VDS, VGS and VGD. Own row ``device_voltage`` at most 3.6 V.
-     - Not met. At ff_hot the bound is 4.23 V just after EN falls, because
-       the cut bias lines ITN and ITP float and are kicked 0.3 to 0.5 V
-       beyond the rails. The row stands in ``signoff/pending``.
+     - Not met: 3.98 V at ff_hot just after EN falls (CI run). The cut
+       bias lines ITN and ITP floated and were kicked 0.4 to 0.5 V beyond
+       the rails (4.23 V); keepers now hold them, and gate capacitors hold
+       the load switch's latch nodes. What remains are the middle nodes of
+       the self-cascode mirrors in ldo_bias, 0.1 V above VIN and 0.3 V
+       below GND, which no single device sees across it. The row stands in
+       ``signoff/pending``.
    * - 10
      - The CPU budget assumed 5 s a run.
      - low
      - Every bench is timed once at ss_cold, transients have short fixed
        stop times, and DC figures come from DC decks.
      - One timed ``signoff run``, and each bench at ss_cold.
-     - See the README for the CI time. Bench times at ss_cold are listed
-       below.
+     - See the README for the CI time. Each bench at ss_cold, one core,
+       wall clock (``signoff sim signoff/ldo.toml BENCH --corner ss_cold
+       --samples 0 -j 1`` at commit 430ac26): accuracy 1.7 s, stability
+       199.8 s, loadstep 7.2 s, psrr 1.7 s, startup 18.3 s, readout 8.7 s,
+       quiescent 3.9 s, buffer_loop 19.5 s, function 8.2 s. Stability is
+       the long one: 20 AC runs, and at ss_cold several operating points
+       come from ngspice's transient fallback (``doc/failures.rst``).
    * - 11
      - The buffer's input on VFB eats the phase-margin allowance.
      - low
      - The stability bench runs the whole regulator with ldo_test attached,
        with TM = 00 and TM = 10.
      - ``stability`` at every corner, both test modes.
-     - Both modes are part of the phase margin row of the CI run.
+     - Both modes are part of the phase margin row of the CI run, which
+       gives at least 52.5 degrees.
    * - 12
      - Regulation budgeted on loop gain.
      - low
      - EA gain from VFB to GATE of 60 dB or more at every point.
      - ``accuracy`` prints V(VFB) - V(VREF) and V(GATE).
-     - Without mismatch GATE moves 2.46 V and V(VFB) - V(VREF) spans
-       -5.8 to +4.8 mV at the three corners, about 48 dB. The 60 dB target
-       is missed, while the output stays within -0.58 to +0.48% without
-       mismatch (``signoff sim ... accuracy --samples 0``).
+     - Without mismatch, at each corner GATE moves 2.43 to 2.53 V while
+       V(VFB) - V(VREF) spans 4.3 to 6.4 mV, a DC gain of 52 to 55 dB. The
+       60 dB target is missed, while the output stays within -0.52 to
+       +0.55% (``signoff sim signoff/ldo.toml accuracy --samples 0`` at
+       commit 430ac26).
    * - 13
      - The model lacked node capacitances and the output range.
      - low
@@ -167,7 +183,9 @@ Cases from the second reading
        mirrored copy of IBIAS flows, whatever EN does.
      - ``startup`` adds two power-ups with IBIAS 10 us after VIN, EN high
        and EN low. Own rows ``off_without_bias_en_high``,
-       ``off_without_bias_en_low`` and ``peak_bias_late`` (CI run).
+       ``off_without_bias_en_low`` and ``peak_bias_late``: VOUT stays
+       under 17.4 mV until IBIAS arrives, and peaks at 1.215 V after it
+       (CI run).
    * - S3
      - A regulator that never turns off passes every row.
      - ``late_error_pct`` and ``vout_error_pct`` read 100% when VOUT
@@ -176,4 +194,5 @@ Cases from the second reading
      - With the EN receiver's gate tied to VIN in a copy of the tree,
        ``startup`` at tt gives ``late_error_pct = 100`` with VOUT at 1.224 V
        before EN rises (``signoff sim``). Own rows ``off_before_enable``
-       and ``off_after_disable`` (CI run).
+       and ``off_after_disable``: VOUT under 17.4 mV before EN rises and
+       under 5.8 mV at the end of the EN-low window (CI run).

@@ -88,8 +88,12 @@ Convergence
   them, and, where Newton, gmin and source stepping all fail, ngspice's
   transient operating point in 10 ns steps for 40 us with the sources on
   from the start (`optran` in the start-up file of the sign-off
-  configuration). Forced on a run that converges anyway, that transient
-  gave the same readout error to 1 uV and the same undershoot.
+  configuration). In 5 ns steps that transient itself stopped ("timestep
+  too small") in one stability run at ff_hot, 1.6 V, and 2 ns steps were
+  too slow for CI; 10 ns steps converged in every run. Forced on a run that
+  converges anyway, the transient gave the same readout error to 1 uV and
+  the same undershoot (ngspice on copies of the sign-off decks). The
+  sign-off run notes each bench in which the fallback was used.
 - **The accuracy sweep lost its operating point when VIN jumped back from
   1.6 to 3.6 V** at each new load. Fix: the load is the inner sweep, so VIN
   moves by 0.1 V at each restart.

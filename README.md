@@ -29,7 +29,41 @@ yet, so every figure below comes from the schematic.
 
 ## Results
 
-RESULTS_TABLE
+From `signoff run signoff/ldo.toml` at commit 430ac26, run by `.ci/run` on a
+clean clone (three corners, 10 or 30 mismatch samples where a row asks for
+them). Every figure comes from the schematic netlists: nothing is drawn or
+extracted yet, and there is no model yet. The phase margin and undershoot
+rows ask for the extracted core, so they are met only on the schematic core;
+the run therefore ends `SIGNOFF OPEN`, not `SIGNOFF PASS`, and the open items
+stand in `signoff/pending`. Rows below the specification's are the project's
+own (off state, late bias, device voltage).
+
+| Requirement | Limit | Worst | Where | Status | From |
+|---|---|---|---|---|---|
+| Output within 1.2 V +2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | at least -2, at most 2 % | 1.7367 % | ff_hot, 3sigma of 30 samples | met | schematic |
+| Output within 1.2 V -2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | at least -2, at most 2 % | -1.8853 % | ss_cold, 3sigma of 30 samples | met | schematic |
+| Phase margin from 0 mA (divider only) to 3 mA, extracted core | at least 45 deg | 52.46 deg | ff_hot vdd=1.6 sample 3 | met | schematic |
+| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core | at least 0, at most 150 mV | 19.316 mV | ss_cold vdd=3.6 sample 1 | met | schematic |
+| PSRR at 10 kHz and 3 mA, VIN 1.8 to 3.6 V | at least 40 dB | 44.597 dB | ff_hot vdd=3.6 sample 8 | met | schematic |
+| PSRR at 1 MHz and 3 mA, VIN 1.8 to 3.6 V (stretch) | at least 20 dB | 12.447 dB | ff_hot vdd=1.8 sample 2 | missed (stretch) | schematic |
+| Output within 2% of final from 20 us after enable, 0 mA, VIN 3.6 V | at least 0, at most 2 % | 6.299e-06 % | ff_hot vdd=3.6 sample 7 | met | schematic |
+| Output never above 1.32 V after enable, 0 mA, VIN 3.6 V | at least 0, at most 1.32 V | 1.2357 V | ff_hot vdd=3.6 sample 10 | met | schematic |
+| Test-pin readout within 8 mV of the feedback node into 10 kohm and 100 pF, mismatch 3 sigma | at least -8, at most 8 mV | 2.6539 mV | ff_hot vdd=3.6, 3sigma of 30 samples | met | schematic |
+| Quiescent current at typical, divider included, VIN 1.6 to 3.6 V | at least 0, at most 120 uA | 104.42 uA | tt vdd=3.6 sample 8 | met | schematic |
+| Whole IP with its logic regulates through enable and every test mode, typical | at least 0, at most 2 % | 0.15883 % | tt | met | schematic |
+| Whole IP with its logic regulates through enable and every test mode | at least 0, at most 2 % | 0.15883 % | tt | met | schematic |
+| On-chip test load of 3 mA, 10% | at least 2.7, at most 3.3 mA | 3.0512 mA | ff_hot | met | schematic |
+| Phase margin of the test buffer into 10 kohm and 100 pF | at least 45 deg | 65.824 deg | ff_hot vdd=3.6 | met | schematic |
+| Verilog-A model against transistors on load-step undershoot | at least 0, at most 15 % | | | not built yet | none |
+| Self-checking and reset bench of the control logic, failures | at least 0, at most 0 | | | not built yet | none |
+| Worst slack of the routed control logic at slow and fast corners, 5% derate | at least 0 ns | | | not built yet | none |
+| Routing and DRC violations of the routed control logic | at least 0, at most 0 | | | not built yet | none |
+| Output below 0.1 V with VIN up and EN at 0.3 V | at most 0.1 V | 0.017371 V | ss_cold vdd=3.6 | met | schematic |
+| Output below 0.1 V while IBIAS has not arrived, EN high | at most 0.1 V | 0.017339 V | ss_cold vdd=3.6 | met | schematic |
+| Output below 0.1 V while IBIAS has not arrived, EN low | at most 0.1 V | 0.017337 V | ss_cold vdd=3.6 | met | schematic |
+| Output never above 1.32 V when IBIAS arrives 10 us after VIN, EN high | at most 1.32 V | 1.215 V | ff_hot vdd=3.6 | met | schematic |
+| Output below 0.1 V after 20 us with EN at 0.3 V | at most 0.1 V | 0.0057775 V | ss_cold | met | schematic |
+| Largest spread of node voltages through the function run, a bound on every device's VDS, VGS and VGD | at most 3.6 V | 3.984 V | ff_hot | missed | schematic |
 
 ## Pins
 
@@ -84,7 +118,8 @@ Two commands do all the set-up on a fresh machine:
   them with the committed ones, prints `signoff/pending` and runs
   `signoff run signoff/ldo.toml`. This is what CI runs (`.ci/run`).
 
-CI_TIME
+On 8 cores `.ci/run` took 1201 s (20 minutes) at commit 430ac26, of which
+the specification rows took 668 s and the planted fault 526 s.
 
 `make review` repeats the design runs of the review table
 (`doc/design_review.rst`), and `make crossings` runs the benches at the
