@@ -65,6 +65,11 @@ Findings of the plan
      - ``startup`` at every corner, VIN 3.6 V, 0 mA.
      - Peak at most 1.236 V against 1.32 V, and within 2% of final from
        20 us after enable, at every corner and sample (CI run).
+       The waveform at tt (``signoff sim signoff/ldo.toml startup --corner
+       tt --samples 0``, commit d549c13) rises in two steps: VOUT reaches
+       0.73 V, falls to 0.66 V while CC1 and CC2 pull GATE back up to VIN,
+       and reaches 1.2 V 0.7 us later. The start-up is not monotonic; no
+       row of the specification asks that it be.
    * - 5
      - A pass device sized on the -2% line saturates the loop at ss,
        1.6 V.
@@ -115,10 +120,12 @@ Findings of the plan
      - Not met: 3.98 V at ff_hot just after EN falls (CI run). The cut
        bias lines ITN and ITP floated and were kicked 0.4 to 0.5 V beyond
        the rails (4.23 V); keepers now hold them, and gate capacitors hold
-       the load switch's latch nodes. What remains are the middle nodes of
-       the self-cascode mirrors in ldo_bias, 0.1 V above VIN and 0.3 V
-       below GND, which no single device sees across it. The row stands in
-       ``signoff/pending``.
+       the load switch's latch nodes. What remains sets the bound: the
+       middle nodes of the self-cascode mirrors in ldo_bias, 0.1 V above
+       VIN and 0.3 V below GND, which no single device sees across it. One
+       real overstress remains: a latch node of the level shifter still
+       dips 0.28 V below GND at a TM edge, so the latch's weak PMOS sees
+       3.9 V from gate to source. The row stands in ``signoff/pending``.
    * - 10
      - The CPU budget assumed 5 s a run.
      - low

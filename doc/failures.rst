@@ -65,7 +65,9 @@ Start-up
   the gate-drain capacitance of the weak latch PMOS kicks the undriven OFF
   node down with it, so that PMOS saw 4.1 V from gate to source at ff_hot.
   Fix: a 4/2 PMOS gate capacitor from each latch node to VIN, which is full
-  while its node is low.
+  while its node is low. Only a partial fix: the kick is now 0.28 V at
+  ff_hot (``signoff sim ... function --corner ff_hot --samples 0``), so
+  that PMOS still sees 3.9 V; the device voltage row stays open.
 - **The device voltage bound is still above 3.6 V.** What remains are the
   middle nodes of the self-cascode mirrors in ldo_bias, left floating when
   EN falls, 0.1 V above VIN and 0.3 V below GND. No device sees that

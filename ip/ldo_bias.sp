@@ -97,7 +97,7 @@ XMT2 ITP NG mt1 GND sg13_hv_nmos w=16u l=1u ng=2
 * KEEPERS OF THE CUT TEST LINES
 * While disabled both ends of ITN and ITP are off, and the gate swings of PG
 * and NG kicked them 0.4 to 0.5 V beyond the rails. These hold them instead.
-XKN ITN ENA VIN VIN sg13_hv_pmos w=1u l=0.5u              ; ITN to VIN while ENA is low
-XKP ITP ENB GND GND sg13_hv_nmos w=1u l=0.5u              ; ITP to GND while ENB is high
+XKN ITN ENA VIN VIN sg13_hv_pmos w=1u l=0.5u              ; ITN to VIN while ENA is low; carries no current, so small
+XKP ITP ENB GND GND sg13_hv_nmos w=1u l=0.5u              ; ITP to GND while ENB is high; as small, same reason
 
 .ends ldo_bias

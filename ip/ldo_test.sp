@@ -18,8 +18,8 @@ XCOFF OFF GND cparasitic c=3f
 * Gate capacitors to VIN, full while their node is low: they hold a low latch
 * node against the Miller kick of the other one falling, which took it 0.5 V
 * below GND (XPA's gate 4.1 V from its source at ff 125 C).
-XCKON VIN ON VIN VIN sg13_hv_pmos w=4u l=2u          ; about 35 fF
-XCKOFF VIN OFF VIN VIN sg13_hv_pmos w=4u l=2u
+XCKON VIN ON VIN VIN sg13_hv_pmos w=4u l=2u          ; about 35 fF against XPA's 2.8 fF gate-drain; halves the kick, to 0.28 V at ff 125 C
+XCKOFF VIN OFF VIN VIN sg13_hv_pmos w=4u l=2u        ; same, for the other node
 .ends ldo_test_shift
 
 
