@@ -1,10 +1,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ldo.toml
+CORE := signoff/ldo_core.toml
 REVIEW := design/review.toml
 BUILD := build/generated
 
-.PHONY: all deps tools generated sim check test signoff pending review crossings clean
+.PHONY: all deps tools generated layout plot sim check test signoff pending review crossings clean
 
 all: sim
 
@@ -26,6 +27,13 @@ generated: deps tools
 	$(PYTHON) design/gmid.py --out $(BUILD)
 	for table in design/gmid_*.csv; do cmp $$table $(BUILD)/$$(basename $$table) || exit 1; done
 
+# DRAWN CORE
+layout: deps
+	$(PYTHON) layout/core.py
+
+plot: layout
+	$(PYTHON) layout/plot.py doc/ldo_core.png
+
 sim: deps tools
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
@@ -39,8 +47,9 @@ pending:
 signoff: generated
 	$(SIGNOFF) run $(CONFIG)
 
-check: test generated pending
+check: test generated layout pending
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE)
 
 # DESIGN RUNS OUTSIDE CI
 review: deps tools

@@ -55,14 +55,4 @@ XMS2 D2 ENA VIN VIN sg13_hv_pmos w=1u l=0.45u
 * GATE at turn-on pulled GATE down by 1.4 V and VOUT to 2.3 V at tt.
 XMSP CBP ENA VIN VIN sg13_hv_pmos w=2u l=0.45u
 XMSN2 CBN ENB GND GND sg13_hv_nmos w=1u l=0.45u
-
-* WIRE LOADS
-XCW1 GATE GND cparasitic c=20f
-XCW2 CBN GND cparasitic c=5f
-XCW3 CBP GND cparasitic c=5f
-XCW4 D1 GND cparasitic c=5f
-XCW5 D2 GND cparasitic c=5f
-XCW6 D3 GND cparasitic c=5f
-XCW7 TAIL GND cparasitic c=5f
-XCW8 NF GND cparasitic c=5f
 .ends ldo_ea
