@@ -129,3 +129,17 @@ Test block
 - **Buffer phase margin of -10 degrees in its first block deck.** The cmim
   size formula of that deck was wrong, so Cc was missing. Fix: side =
   sqrt(C / 1.5 fF/um2).
+
+Layout
+------
+
+- **LVS found 16 capacitors on 16 top-plate nets.** The TopMetal1 bridges
+  between the cmim units stopped 30 nm short of the plates, because the
+  kit's cmim insets its TopMetal1 plate by 0.45 um and not the 0.42 um that
+  was assumed. Fix: the inset is read from the PCell.
+- **NW.e1 at the lowest NWell tie.** Inside ThickGateOx the NWell must
+  enclose an ntap1 by 0.62 um, and it ended 0.5 um below the first PMOS
+  row's tap. Fix: 0.8 um.
+- **V2.b on the VIN and GND straps.** The three rows of Via2 that join each
+  strap to its bus were 0.4 um apart, which leaves 0.21 um between vias
+  against 0.22 um. Fix: rows 0.5 um apart.

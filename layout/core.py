@@ -4,7 +4,7 @@ import sys
 import gdstk
 
 # SIZES
-# Each letter of a row is one unit: two fingers on a shared drain, with a
+# Each letter of a row is one unit of two fingers on a shared drain, with a
 # source on either side. A device is therefore 2 x units x finger wide, and
 # every letter of a group has the group's finger and length (um). Units whose
 # sources differ are drawn as separate actives. Dummy fingers close both ends.
@@ -52,7 +52,7 @@ FLOOR = [
      ("load_cascode", 0)],
 ]
 
-# Channel buses from the left; the pins leave them at the bottom edge
+# Channel buses from the left, and the pins that leave theirs at the bottom edge
 BUSES = ["GND", "VIN", "TAIL", "NB", "PB", "VCN", "VCP", "D1", "D2", "D3", "P1", "P2", "P3",
          "NF", "ND", "PR", "IEN", "IEP", "ENA", "ENB", "INP", "INN", "GATE", "CBP", "CBN"]
 PINS = ["INP", "INN", "IEN", "IEP", "ENA", "ENB"]
@@ -131,7 +131,7 @@ class Device:
         self.boxes = {}
         for index in pcells.layer_indexes():
             info = pcells.get_info(index)
-            # The PCell's pins and texts are dropped: only the top cell's labels name nets
+            # The PCell's pins and texts are dropped, so that only the top cell's labels name nets
             if info.datatype != 0 or info.layer == 63:
                 continue
             for shape in holder.shapes(index).each():
@@ -423,8 +423,9 @@ def build():
 
     for net, ys in spans.items():
         half = (SUPPLY_BUS if net in SUPPLIES else BUS_WIRE) / 2
-        low = 0.0 if net in PINS else min(ys) - 0.3
-        layout.rect(METAL3, buses[net] - half, low, buses[net] + half, max(ys) + 0.3)
+        low = 0.0 if net in PINS else max(min(ys) - 0.3, 0.0)
+        high = min(max(ys) + 0.3, top)
+        layout.rect(METAL3, buses[net] - half, low, buses[net] + half, high)
         if net in PINS:
             layout.pin(METAL3, net, buses[net] - half, 0.0, buses[net] + half, 1.0)
 

@@ -11,8 +11,11 @@ Regulators: Hybrid-Cascode Compensation to Improve Stability in Nano-Scale CMOS
 Technologies", Section II).
 
 The whole regulator exists as transistor-level SPICE and is simulated in
-ngspice at three corners with the kit's mismatch models. Nothing is drawn
-yet, so every figure below comes from the schematic.
+ngspice at three corners with the kit's mismatch models. The error amplifier
+and compensation core (`ldo_core`) is drawn and signed off on its own
+configuration (see Drawn core below). The other blocks are not drawn yet, and
+`signoff/ldo.toml` still simulates every block, the core included, from its
+schematic.
 
 ## Block diagram
 
@@ -31,11 +34,12 @@ yet, so every figure below comes from the schematic.
 
 From `signoff run signoff/ldo.toml` at commit 430ac26, run by `.ci/run` on a
 clean clone (three corners, 10 or 30 mismatch samples where a row asks for
-them). Every figure comes from the schematic netlists: nothing is drawn or
-extracted yet, and there is no model yet. The phase margin and undershoot
-rows ask for the extracted core, so they are met only on the schematic core;
-the run therefore ends `SIGNOFF OPEN`, not `SIGNOFF PASS`, and the open items
-stand in `signoff/pending`. Rows below the specification's are the project's
+them). Every figure comes from the schematic netlists, since nothing was
+drawn at that commit, and there is no model yet. The phase margin and
+undershoot rows ask for the extracted core, so they are met only on the
+schematic core here; the run therefore ends `SIGNOFF OPEN`, not
+`SIGNOFF PASS`, and the open items stand in `signoff/pending`. The undershoot
+row has since been met on the extracted core in its own run (see Drawn core). Rows below the specification's are the project's
 own (off state, late bias, device voltage).
 
 | Requirement | Limit | Worst | Where | Status | From |
@@ -84,8 +88,8 @@ own (off state, late bias, device voltage).
 |---|---|---|
 | ldo_bias | `ip/ldo_bias.sp` | IBIAS diode (always on), self-cascode mirrors, EN receiver against a mirrored 1 uA, bias detect that keeps the regulator off until IBIAS flows |
 | ldo_ea | `ip/ldo_ea.sp` | NMOS-input current-mode stage 1, push-pull output branch with the two current buffers and a replica-matched fixed 14 uA in each |
-| ldo_hcc | `ip/ldo_hcc.sp` | CC1 (0.98 pF) to the NMOS buffer, CC2 (0.76 pF) to the PMOS buffer, split by their gm |
-| ldo_core | `ip/ldo_core.sp` | ldo_ea and ldo_hcc, the cell to be drawn |
+| ldo_hcc | `ip/ldo_hcc.sp` | CC1 (9 cmim units, 0.98 pF) to the NMOS buffer, CC2 (7 units, 0.76 pF) to the PMOS buffer, split by their gm |
+| ldo_core | `ip/ldo_core.sp` | ldo_ea and ldo_hcc, drawn by `layout/core.py` |
 | ldo_pass | `ip/ldo_pass.sp` | sg13_hv PMOS, 480 um / 0.45 um |
 | ldo_divider | `ip/ldo_divider.sp` | six identical 5 kohm rppd units, 5:1 |
 | ldo_cout | `ip/ldo_cout.sp` | 27 cmim units of 50 x 50 um, typed out by `design/cout.py` |
@@ -96,8 +100,73 @@ own (off state, late bias, device voltage).
 The devices were sized from the gm/ID tables in `design/`, which
 `design/gmid.py` makes with ngspice at tt (`design/gmid.png` shows the
 curves). Junction areas come from the kit's MOS subcircuits, which compute
-them when none are given. Internal nets carry estimated wire loads
-(`cparasitic`).
+them when none are given. Internal nets of the blocks not yet drawn carry
+estimated wire loads (`cparasitic`). The drawn core has none, since its
+extracted netlist carries the wiring capacitance.
+
+## Drawn core
+
+`layout/core.py` draws `ldo_core` from the kit's PCells (nmosHV, pmosHV,
+ptap1, ntap1 and cmim). Each PCell is made on its own by KLayout's Python
+module and flattened into a cell of our own name, and the script places and
+wires them with gdstk. `make layout` writes `build/gds/ldo_core.gds`, and
+`make plot` draws `doc/ldo_core.png` from it.
+
+![ldo_core](doc/ldo_core.png)
+
+The transistors stand in rows of multi-finger PCells, the NMOS rows above the
+GND strap and the PMOS rows below the VIN strap, each row with its own tap
+along its lower edge. Every gate net of a row has a Metal2 track below the
+devices and every source and drain net one above them, and each track runs
+right into a channel of vertical Metal3 buses, one for each net. The
+capacitor array is placed right of the channel, so GATE and VOUT leave on the
+right edge, towards the pass device and the 100 pF.
+
+Matched devices share one PCell and its diffusion, one unit of two fingers
+on a shared drain at a time. Every size of these groups is in the table at
+the top of the script, which checks each device's width, length and bulk
+against the schematic before it draws anything. A dummy finger has its gate,
+drain and source on its row's source net, so LVS drops it. The sources of
+XMNF and XMND, and of XMPF and XMPR, sit on Metal2 tracks of their own rows,
+which carry no other current and join the GND or VIN bus directly.
+
+| Group | Devices | Arrangement |
+|---|---|---|
+| Input pair | XM1, XM2 | two rows, AB over BA (common centroid), with dummies |
+| Fixed sink and its replica | XMNF, XMND | four rows, FDFDF and DFDFD in turn, with dummies |
+| Fixed source and its replica | XMPF, XMPR | two rows, FRFRFRFRFR over RFRFRFRFRF, with dummies |
+| Stage-1 loads and their copies | XMP1, XMP2, XMP3, XMPO | 1 2 3 O O 3 2 1, with dummies |
+| NMOS bias mirror | XMNB, XMT, XMNCS | 10, 8 and 5 units over two symmetric rows, with dummies |
+| PMOS bias mirror | XMPB, XMPCS | B C B, with dummies |
+| NMOS-side mirror | XMN3, XMNO | D O O D, with dummies |
+| Current buffers and replicas | XMNC with XMNDC, XMPC with XMPRC | side by side on separate actives, since their sources differ |
+| CC1 and CC2 | 16 cmim units of 8.46 x 8.46 um | 9 and 7 units in a 4 x 4 array, top plates joined on TopMetal1 |
+
+| Port | Metal | Position |
+|---|---|---|
+| VIN | Metal2 | strap along the top edge |
+| GND | Metal2 | strap along the bottom edge, the substrate tie net |
+| INP, INN, IEN, IEP, ENA, ENB | Metal3 | bottom edge, at the ends of their channel buses |
+| GATE | Metal2 | right edge, just above the GND strap |
+| VOUT | TopMetal1 | right edge, at the capacitor array |
+
+From `signoff run signoff/ldo_core.toml -j 2` at commit d410477 (SIGNOFF
+PASS in 1240 s on two cores), on the extracted core with the schematic
+blocks around it:
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout main and extra rules | no violation |
+| LVS | 52 devices and 10 ports match |
+| Extraction | 2081 fF of wiring capacitance |
+| Area (`ldo_core.area_um2`) | 34376 um2, 178.8 x 192.3 um |
+| Undershoot for a 0.1 to 3 mA step, at most 150 mV | 21.3 to 38.1 mV over 60 runs, worst at ff_hot, 1.6 V, sample 1 |
+| Planted layout fault (CC2's bottom plates left unwired) | caught by LVS |
+
+While drawing, `signoff extract signoff/ldo_core.toml ldo_core` matches the
+layout against the schematic in a few seconds, and
+`signoff run signoff/ldo_core.toml --only drc,lvs,pex` adds DRC and
+extraction.
 
 ## Running it
 
@@ -108,15 +177,17 @@ The project needs these tools, which CI finds on the machine:
   `SIGNOFF OPEN`.
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit in
   `$PDK_ROOT/ihp-sg13g2`.
-- Python 3 with numpy, matplotlib and pytest (`requirements.txt`, installed by
-  the make targets).
+- Python 3 with numpy, matplotlib, pytest and gdstk (`requirements.txt`,
+  installed by the make targets), and KLayout's `klayout` module for the
+  kit's PCells.
 
 Two commands do all the set-up on a fresh machine:
 
 - `make sim` runs the function testbench at tt.
 - `make check` runs the unit tests, remakes the generated files and compares
-  them with the committed ones, prints `signoff/pending` and runs
-  `signoff run signoff/ldo.toml`. This is what CI runs (`.ci/run`).
+  them with the committed ones, draws the core, prints `signoff/pending` and
+  runs `signoff run signoff/ldo.toml` and then
+  `signoff run signoff/ldo_core.toml`. This is what CI runs (`.ci/run`).
 
 On 8 cores `.ci/run` took 1201 s (20 minutes) at commit 430ac26, of which
 the specification rows took 668 s and the planted fault 526 s.
