@@ -150,8 +150,8 @@ which carry no other current and join the GND or VIN bus directly.
 | GATE | Metal2 | right edge, just above the GND strap |
 | VOUT | TopMetal1 | right edge, at the capacitor array |
 
-From `signoff run signoff/ldo_core.toml -j 2` at commit d410477 (SIGNOFF
-PASS in 1240 s on two cores), on the extracted core with the schematic
+From `signoff run signoff/ldo_core.toml -j 2` at commit 0c08086 (SIGNOFF
+PASS in 1195 s on two cores), on the extracted core with the schematic
 blocks around it:
 
 | Check | Result |
@@ -159,7 +159,7 @@ blocks around it:
 | DRC, the kit's KLayout main and extra rules | no violation |
 | LVS | 52 devices and 10 ports match |
 | Extraction | 2081 fF of wiring capacitance |
-| Area (`ldo_core.area_um2`) | 34376 um2, 178.8 x 192.3 um |
+| Area (`ldo_core.area_um2`) | 34340 um2, 178.8 x 192.1 um |
 | Undershoot for a 0.1 to 3 mA step, at most 150 mV | 21.3 to 38.1 mV over 60 runs, worst at ff_hot, 1.6 V, sample 1 |
 | Planted layout fault (CC2's bottom plates left unwired) | caught by LVS |
 
