@@ -56,10 +56,13 @@ review: deps tools
 	$(SIGNOFF) sim $(REVIEW) hcc_sign --corner tt
 	$(SIGNOFF) sim $(REVIEW) pass_leak --corner ff_hot
 
+CROSSINGS := ss_hot,ff_cold,ff_hot_low,tt_rc_wcs,tt_rc_bcs
+BENCHES := function accuracy stability loadstep psrr startup readout quiescent buffer_loop
+
 crossings: deps tools
-	for corner in ss_hot ff_cold ff_hot_low tt_rc_wcs tt_rc_bcs; do \
-	  for bench in accuracy stability loadstep startup readout buffer_loop; do \
-	    $(SIGNOFF) sim $(REVIEW) $$bench --corner $$corner --samples 0 || exit 1; done; done
+	mkdir -p build
+	$(SIGNOFF) sim $(REVIEW) $(BENCHES) --corner $(CROSSINGS) --samples 0 > build/crossings.log 2>&1; \
+	  status=$$?; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build
