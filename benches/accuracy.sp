@@ -23,10 +23,11 @@ CATEST atest 0 100p
 ILOAD vout 0 0
 
 * The load is the inner sweep and VIN the outer one, so that each restart of
-* the inner sweep moves VIN by 0.1 V only: the 2 V jump back to 3.6 V of the
-* other order lost the operating point in some runs (see doc/failures.rst).
+* the inner sweep moves VIN by 0.1 V only. VIN rises from 1.6 V, because the
+* first operating point at 3.6 V failed in a third of the mismatch samples at
+* ss_cold, and the transient fallback then stopped at its 3.6 V step.
 .control
-dc ILOAD 0 3m 0.5m VIN 3.6 1.6 -0.1
+dc ILOAD 0 3m 0.5m VIN 1.6 3.6 0.1
 let dev = (v(vout) - 1.2) / 1.2 * 100
 let err = (v(xdut.vfb) - v(vref)) * 1000
 let vmax = vecmax(dev)

@@ -8,7 +8,8 @@ XMPBC IEP VCP PB VIN sg13_hv_pmos w=10u l=0.5u ng=2    ; holds PB at the level o
 
 * CASCODE BIAS
 XMPCS VCN IEP VIN VIN sg13_hv_pmos w=8u l=1u           ; 2.5 uA
-XMNCB VCN VCN GND GND sg13_hv_nmos w=0.8u l=2u         ; gm/ID 5, VCN one Vdsat above the buffer's VGS
+XMNCB VCN VCN NCB GND sg13_hv_nmos w=0.8u l=2u         ; gm/ID 5, VCN one Vdsat above the buffer's VGS
+XRCB NCB GND GND rppd w=0.5u l=80u                     ; 42 kohm at 2.5 uA, lifts VCN by the drop on XRNF
 XMNCS VCP IEN GND GND sg13_hv_nmos w=9u l=2u           ; 2.5 uA
 XMPCB VCP VCP VIN VIN sg13_hv_pmos w=4u l=2u           ; gm/ID 6, VCP one Vdsat below the buffer's gate
 
@@ -31,16 +32,19 @@ XMPO CBP D2 VIN VIN sg13_hv_pmos w=16u l=1u ng=2       ; B = 1
 XMPF CBP IEP VIN VIN sg13_hv_pmos w=200u l=3.5u ng=20  ; fixed 14 uA, 700 um2 for 0.2% sigma at VSD 0.17 V
 XMPC GATE VCP CBP VIN sg13_hv_pmos w=48u l=0.5u ng=8   ; PMOS current buffer, gm 230 uS at 16 uA
 XMNC GATE VCN CBN GND sg13_hv_nmos w=24u l=0.5u ng=4   ; NMOS current buffer, gm 305 uS at 16 uA
-XMNF CBN NF GND GND sg13_hv_nmos w=250u l=8u ng=25     ; copy of XMPR, 2000 um2 for 0.2% sigma
+XMNF CBN NF SF GND sg13_hv_nmos w=250u l=8u ng=25      ; copy of XMPR, 2000 um2 for 0.2% sigma
+XRNF SF GND GND rppd w=4u l=114u                       ; 7.5 kohm, gm*R of 1.5 makes the sink 2.5 times less sensitive to VT
 XMNO CBN D3 GND GND sg13_hv_nmos w=18u l=2u            ; B = 1
 
 * FIXED SINK REFERENCE
 * The sink is a copy of a replica of XMPF rather than of IEN, so the two 14 uA
 * currents share one reference and only the four large devices set their
-* difference. Every microampere of difference moves VFB by 37 mV.
+* difference. Every microampere of difference moves VFB by 37 mV. Both NMOS
+* devices sit on equal source resistors, which cut the sink's part of it.
 XMPR PR IEP VIN VIN sg13_hv_pmos w=200u l=3.5u ng=20   ; same as XMPF
 XMPRC NF VCP PR VIN sg13_hv_pmos w=48u l=0.5u ng=8     ; holds PR at the level of CBP
-XMND ND NF GND GND sg13_hv_nmos w=250u l=8u ng=25      ; same as XMNF
+XMND ND NF SD GND sg13_hv_nmos w=250u l=8u ng=25       ; same as XMNF
+XRND SD GND GND rppd w=4u l=114u                       ; same as XRNF
 XMNDC NF VCN ND GND sg13_hv_nmos w=24u l=0.5u ng=4     ; holds ND at the level of CBN
 
 * DISABLE
