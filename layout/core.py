@@ -37,6 +37,14 @@ GROUPS = {
                     devices={"1": "XMS1", "2": "XMS2", "U": "XMPU", "P": "XMSP"}, rows=["12UUPP"]),
 }
 
+# Resistors stand upright in one row, each letter a unit of the group's width
+# and length (um) in parallel with the device's other units. Dummy units at
+# both ends have both heads on GND.
+RESISTORS = {
+    "degeneration": dict(width=2.0, length=114.0, dummies=1, devices={"F": "XRNF", "D": "XRND"}, row="FDDF"),
+    "cascode_bias": dict(width=0.5, length=80.0, dummies=0, devices={"C": "XRCB"}, row="C"),
+}
+
 # Compensation units (side in um), top row first
 CAPACITORS = dict(side=8.46, devices={"N": "XCC1", "P": "XCC2"},
                   rows=["NNNN", "NNNN", "NPPP", "PPPP"])
@@ -54,7 +62,7 @@ FLOOR = [
 
 # Channel buses from the left, and the pins that leave theirs at the bottom edge
 BUSES = ["GND", "VIN", "TAIL", "NB", "PB", "VCN", "VCP", "D1", "D2", "D3", "P1", "P2", "P3",
-         "NF", "ND", "PR", "IEN", "IEP", "ENA", "ENB", "INP", "INN", "GATE", "CBP", "CBN"]
+         "NF", "ND", "SF", "SD", "NCB", "PR", "IEN", "IEP", "ENA", "ENB", "INP", "INN", "GATE", "CBP", "CBN"]
 PINS = ["INP", "INN", "IEN", "IEP", "ENA", "ENB"]
 SUPPLIES = ["GND", "VIN"]
 
@@ -78,6 +86,8 @@ STRAP = 2.0          # VIN and GND straps on M2
 ROW_GAP = 1.2
 SEGMENT_GAP = 1.2
 CAP_GAP = 1.2        # between the Metal5 rings of two units
+RESISTOR_SPACE = 1.0  # between two bodies of a group
+GROUP_SPACE = 2.0     # between groups and to the taps
 GRID = 0.005
 
 
@@ -172,17 +182,38 @@ def schematic(paths):
 
 
 def check(instances):
+    errors = []
     for name, group in GROUPS.items():
         for letter, instance in group["devices"].items():
             (drain, gate, source, bulk), model, params = instances[instance]
-            width = 2 * group["finger"] * sum(row.count(letter) for row in group["rows"])
-            assert abs(width - microns(params["w"])) < 1e-6, f"{instance} is {width} um wide in {name}"
-            assert abs(group["length"] - microns(params["l"])) < 1e-6, f"{instance} is not {group['length']} um long"
-            assert bulk == ("VIN" if model.endswith("pmos") else "GND"), f"{instance} has its bulk on {bulk}"
-    drawn = {name for group in GROUPS.values() for name in group["devices"].values()}
+            fingers = 2 * sum(row.count(letter) for row in group["rows"])
+            width = group["finger"] * fingers
+            if abs(width - microns(params["w"])) > 1e-6:
+                errors.append(f"{instance} is {width} um wide in {name}")
+            if abs(group["length"] - microns(params["l"])) > 1e-6:
+                errors.append(f"{instance} is not {group['length']} um long")
+            if int(params.get("ng", 1)) != fingers:
+                errors.append(f"{instance} has ng={params.get('ng', 1)} but {fingers} fingers are drawn")
+            if bulk != ("VIN" if model.endswith("pmos") else "GND"):
+                errors.append(f"{instance} has its bulk on {bulk}")
+    for name, group in RESISTORS.items():
+        for letter, instance in group["devices"].items():
+            (plus, minus, bulk), model, params = instances[instance]
+            width = group["width"] * group["row"].count(letter)
+            if model != "rppd" or bulk != "GND":
+                errors.append(f"{instance} is not an rppd on GND")
+            if abs(width - microns(params["w"])) > 1e-6:
+                errors.append(f"{instance} is {width} um wide in {name}")
+            if abs(group["length"] - microns(params["l"])) > 1e-6:
+                errors.append(f"{instance} is not {group['length']} um long")
+            if int(params.get("b", 0)) != 0:
+                errors.append(f"{instance} is bent in the schematic but drawn straight")
+    drawn = {name for group in [*GROUPS.values(), *RESISTORS.values()] for name in group["devices"].values()}
     drawn |= {name for name in instances if name.split("_")[0] in CAPACITORS["devices"].values()}
     missing = set(instances) - drawn
-    assert not missing, f"not placed: {sorted(missing)}"
+    if missing:
+        errors.append(f"not placed: {sorted(missing)}")
+    assert not errors, "; ".join(errors)
 
 
 # ROWS OF TRANSISTORS
@@ -371,6 +402,84 @@ def draw_capacitors(layout, instances, left, bottom, buses, spans):
     return edge, bottom + len(rows) * pitch
 
 
+# RESISTORS
+def via3(layout, x, y, count=1):
+    for index in range(count):
+        layout.square(VIA3, x + (index - (count - 1) / 2) * 0.45, y, 0.19)
+
+
+def head_vias(layout, x0, x1, y):
+    """Via1 along a resistor head, with Metal2 over the head."""
+    count = max(1, int((x1 - x0 + 0.12) / 0.41))
+    centre = (x0 + x1) / 2
+    layout.rect(METAL2, x0, y - 0.15, x1, y + 0.15)
+    for index in range(count):
+        layout.square(VIA1, centre + (index - (count - 1) / 2) * 0.41, y, 0.19)
+
+
+def draw_resistors(layout, instances, left, bottom, buses, spans):
+    """Upright rppd units between two substrate taps. Each net leaves on Metal4."""
+    stripes, x = [], left + 1.0 + GROUP_SPACE
+    for group in RESISTORS.values():
+        dummies = [None] * group["dummies"]
+        for letter in dummies + list(group["row"]) + dummies:
+            instance = group["devices"][letter] if letter else None
+            unit = device(layout, "rppd", {"w": f"{group['width']:.3f}u", "l": f"{group['length']:.3f}u"})
+            stripes.append((instance, unit, x))
+            x += group["width"] + RESISTOR_SPACE
+        x += GROUP_SPACE - RESISTOR_SPACE
+    taps = [left, x]
+
+    # tracks, signal ends below and GND ends above, where every device has its own
+    lower = list(dict.fromkeys(instances[name][0][0] for name, _, _ in stripes if name))
+    upper = list(dict.fromkeys(name for name, _, _ in stripes if name)) + ["ties"]
+    lower_track = {net: bottom + 1.0 + index * TRACK for index, net in enumerate(lower)}
+    body = max(lower_track.values()) + 1.2
+    length = max(group["length"] for group in RESISTORS.values())
+    upper_track = {key: body + length + 1.2 + index * TRACK for index, key in enumerate(upper)}
+    ends = {}
+
+    def riser(x, start, track, width, key, net):
+        layout.rect(METAL2, x - width / 2, min(start, track) - 0.25, x + width / 2, max(start, track) + 0.25)
+        via2(layout, x, track)
+        layout.square(METAL3, x, track, 0.5)
+        via3(layout, x, track)
+        ends[key] = (net, track, max(ends.get(key, (net, track, x))[2], x))
+
+    for instance, unit, x in stripes:
+        layout.place(unit, x, body)
+        low, high = sorted(unit.boxes[METAL1], key=lambda box: box[1])
+        centre = x + (low[0] + low[2]) / 2
+        width = min(0.5, low[2] - low[0] - 0.16)
+        low_y, high_y = body + (low[1] + low[3]) / 2, body + (high[1] + high[3]) / 2
+        head_vias(layout, x + low[0], x + low[2], low_y)
+        head_vias(layout, x + high[0], x + high[2], high_y)
+        if instance is None:
+            riser(centre, low_y, upper_track["ties"], width, "ties", "GND")
+            continue
+        signal, ground = instances[instance][0][:2]
+        riser(centre, low_y, lower_track[signal], width, signal, signal)
+        riser(centre, high_y, upper_track[instance], width, instance, ground)
+
+    # substrate taps on both sides
+    tap_bottom, tap_top = body - 1.0, body + length + 1.0
+    tap = device(layout, "ptap1", {"w": "1.000u", "l": f"{tap_top - tap_bottom:.3f}u"})
+    for x in taps:
+        layout.place(tap, x, tap_bottom)
+        for index in range(int((tap_top - tap_bottom - 1.0) / 2.0) + 1):
+            layout.square(VIA1, x + 0.5, tap_bottom + 0.6 + index * 2.0, 0.19)
+        riser(x + 0.5, tap_bottom + 0.3, upper_track["ties"], 0.4, "ties", "GND")
+
+    # Metal4 tracks into the channel
+    for net, track, end in ends.values():
+        supply = net in SUPPLIES
+        layout.rect(METAL4, buses[net] - (SUPPLY_BUS / 2 if supply else 0.25), track - WIRE / 2, end + 0.25,
+                    track + WIRE / 2)
+        via3(layout, buses[net], track, 3 if supply else 1)
+        spans[net].append(track)
+    return taps[1] + 1.0, max(upper_track.values()) + 0.5
+
+
 def build():
     instances = schematic(SCHEMATIC)
     check(instances)
@@ -396,7 +505,9 @@ def build():
     spans = {net: [] for net in BUSES}
     gate_exit = STRAP + 1.2
     right, caps_top = draw_capacitors(layout, instances, x + 3.0, gate_exit + 1.9, buses, spans)
-    top = max(rows_top, caps_top) + 1.0 + STRAP
+    resistors_right, resistors_top = draw_resistors(layout, instances, x + 3.0, caps_top, buses, spans)
+    right = max(right, resistors_right + 1.0)
+    top = max(rows_top, resistors_top) + 1.0 + STRAP
 
     for row in rows:
         for net, track, width, start in row["tracks"]:

@@ -24,6 +24,30 @@ def test_resized_device_is_refused():
         core.check(found)
 
 
+def test_finger_count_follows_schematic():
+    found = instances()
+    nets, model, params = found["XMNF"]
+    found["XMNF"] = (nets, model, dict(params, ng="25"))
+    with pytest.raises(AssertionError, match="XMNF has ng=25"):
+        core.check(found)
+
+
+def test_resized_resistor_is_refused():
+    found = instances()
+    nets, model, params = found["XRND"]
+    found["XRND"] = (nets, model, dict(params, w="3u"))
+    with pytest.raises(AssertionError, match="XRND"):
+        core.check(found)
+
+
+def test_bent_resistor_is_refused():
+    found = instances()
+    nets, model, params = found["XRCB"]
+    found["XRCB"] = (nets, model, dict(params, b="1"))
+    with pytest.raises(AssertionError, match="XRCB is bent"):
+        core.check(found)
+
+
 def test_device_left_out_is_refused():
     found = instances()
     found["XMNX"] = found["XMNO"]
