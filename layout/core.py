@@ -417,23 +417,6 @@ def head_vias(layout, x0, x1, y):
         layout.square(VIA1, centre + (index - (count - 1) / 2) * 0.41, y, 0.19)
 
 
-def dummy_poly(layout, unit, x, body, head):
-    """The unit's poly alone, tied to GND at its upper head.
-
-    A dummy is plain poly rather than a shorted rppd, because r3_cmc with no
-    voltage across it stopped the operating point at ss_cold.
-    """
-    x0 = min(box[0] for box in unit.boxes[GATPOLY])
-    x1 = max(box[2] for box in unit.boxes[GATPOLY])
-    y0 = min(box[1] for box in unit.boxes[GATPOLY])
-    y1 = max(box[3] for box in unit.boxes[GATPOLY])
-    layout.rect(GATPOLY, x + x0, body + y0, x + x1, body + y1)
-    count = max(1, int((x1 - x0 - 0.14 + 0.18) / 0.34))
-    for index in range(count):
-        layout.square(CONT, x + (x0 + x1) / 2 + (index - (count - 1) / 2) * 0.34, head, 0.16)
-    layout.rect(METAL1, x + x0 + 0.02, head - 0.15, x + x1 - 0.02, head + 0.15)
-
-
 def draw_resistors(layout, instances, left, bottom, buses, spans):
     """Upright rppd units between two substrate taps. Each net leaves on Metal4."""
     stripes, x = [], left + 1.0 + GROUP_SPACE
@@ -464,18 +447,16 @@ def draw_resistors(layout, instances, left, bottom, buses, spans):
         ends[key] = (net, track, max(ends.get(key, (net, track, x))[2], x))
 
     for instance, unit, x in stripes:
+        layout.place(unit, x, body)
         low, high = sorted(unit.boxes[METAL1], key=lambda box: box[1])
         centre = x + (low[0] + low[2]) / 2
         width = min(0.5, low[2] - low[0] - 0.16)
         low_y, high_y = body + (low[1] + low[3]) / 2, body + (high[1] + high[3]) / 2
-        if instance is None:
-            dummy_poly(layout, unit, x, body, high_y)
-            head_vias(layout, x + high[0], x + high[2], high_y)
-            riser(centre, high_y, upper_track["ties"], width, "ties", "GND")
-            continue
-        layout.place(unit, x, body)
         head_vias(layout, x + low[0], x + low[2], low_y)
         head_vias(layout, x + high[0], x + high[2], high_y)
+        if instance is None:
+            riser(centre, low_y, upper_track["ties"], width, "ties", "GND")
+            continue
         signal, ground = instances[instance][0][:2]
         riser(centre, low_y, lower_track[signal], width, signal, signal)
         riser(centre, high_y, upper_track[instance], width, instance, ground)
