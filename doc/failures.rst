@@ -96,6 +96,15 @@ Convergence
   converges anyway, the transient gave the same readout error to 1 uV and
   the same undershoot (ngspice on copies of the sign-off decks). The
   sign-off run notes each bench in which the fallback was used.
+- **One or two of the 60 load-step runs of the drawn core had no operating
+  point once its three rppd resistors were drawn.** Newton ran away in the
+  divider's rppd units, as above, and the transient fallback then stopped
+  ("timestep too small") at ss_cold and ff_hot. Which samples failed changed
+  with every change to the extracted netlist: resistor dummies of plain poly
+  in place of shorted rppd units only moved the failure to two other
+  samples. Fix: the core configuration's fallback transient takes 5 ns
+  steps, in which each of the failed runs converged (ngspice on copies of
+  the sign-off decks) and all 60 runs of the sign-off run gave a value.
 - **The accuracy sweep lost its operating point when VIN jumped back from
   1.6 to 3.6 V** at each new load. Fix: the load is the inner sweep, so VIN
   moves by 0.1 V at each restart.

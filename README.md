@@ -107,10 +107,10 @@ extracted netlist carries the wiring capacitance.
 ## Drawn core
 
 `layout/core.py` draws `ldo_core` from the kit's PCells (nmosHV, pmosHV,
-ptap1, ntap1 and cmim). Each PCell is made on its own by KLayout's Python
-module and flattened into a cell of our own name, and the script places and
-wires them with gdstk. `make layout` writes `build/gds/ldo_core.gds`, and
-`make plot` draws `doc/ldo_core.png` from it.
+rppd, ptap1, ntap1 and cmim). Each PCell is made on its own by KLayout's
+Python module and flattened into a cell of our own name, and the script
+places and wires them with gdstk. `make layout` writes
+`build/gds/ldo_core.gds`, and `make plot` draws `doc/ldo_core.png` from it.
 
 ![ldo_core](doc/ldo_core.png)
 
@@ -120,20 +120,33 @@ along its lower edge. Every gate net of a row has a Metal2 track below the
 devices and every source and drain net one above them, and each track runs
 right into a channel of vertical Metal3 buses, one for each net. The
 capacitor array is placed right of the channel, so GATE and VOUT leave on the
-right edge, towards the pass device and the 100 pF.
+right edge, towards the pass device and the 100 pF. The rppd resistors stand
+upright above the capacitor array, between two ptap1 strips, and their nets
+reach the channel on Metal4 tracks.
 
 Matched devices share one PCell and its diffusion, one unit of two fingers
-on a shared drain at a time. Every size of these groups is in the table at
-the top of the script, which checks each device's width, length and bulk
-against the schematic before it draws anything. A dummy finger has its gate,
-drain and source on its row's source net, so LVS drops it. The sources of
-XMNF and XMND, and of XMPF and XMPR, sit on Metal2 tracks of their own rows,
-which carry no other current and join the GND or VIN bus directly.
+on a shared drain at a time, and a unit whose source differs from its
+neighbour's gets an active of its own. Every size of these groups is in the
+table at the top of the script, which checks each device's width, length,
+finger count and bulk against the schematic before it draws anything. The
+schematic's `ng` is the drawn finger count, so the schematic and the
+extracted netlist simulate the same fingers. A dummy finger has its gate,
+drain and source on its row's source net, so LVS drops it.
+
+The sources of XMPF and XMPR sit on Metal2 tracks of their own rows, which
+carry no other current and join the VIN bus directly. The sources of XMNF and
+XMND (SF and SD) run the same way to buses of their own and on to XRNF and
+XRND, and each resistor returns to the GND bus on its own Metal4 track. XRNF
+and XRND are each drawn as two 2 um units in parallel, which LVS merges into
+the schematic's single 4 um device. The dummy units at the ends of their row
+are rppd units with both heads on GND, which LVS drops.
 
 | Group | Devices | Arrangement |
 |---|---|---|
 | Input pair | XM1, XM2 | two rows, AB over BA (common centroid), with dummies |
-| Fixed sink and its replica | XMNF, XMND | four rows, FDFDF and DFDFD in turn, with dummies |
+| Fixed sink and its replica | XMNF, XMND | four rows, FDFDF and DFDFD in turn, each unit on its own active, with dummies |
+| Sink source resistors | XRNF, XRND | two 2 x 114 um rppd units each, F D D F, with dummies |
+| Cascode-bias resistor | XRCB | one 0.5 x 80 um rppd unit beside the pair |
 | Fixed source and its replica | XMPF, XMPR | two rows, FRFRFRFRFR over RFRFRFRFRF, with dummies |
 | Stage-1 loads and their copies | XMP1, XMP2, XMP3, XMPO | 1 2 3 O O 3 2 1, with dummies |
 | NMOS bias mirror | XMNB, XMT, XMNCS | 10, 8 and 5 units over two symmetric rows, with dummies |
@@ -150,18 +163,26 @@ which carry no other current and join the GND or VIN bus directly.
 | GATE | Metal2 | right edge, just above the GND strap |
 | VOUT | TopMetal1 | right edge, at the capacitor array |
 
-From `signoff run signoff/ldo_core.toml -j 2` at commit 0c08086 (SIGNOFF
-PASS in 1195 s on two cores), on the extracted core with the schematic
+From `signoff run signoff/ldo_core.toml -j 3` at commit 2a469e3 (SIGNOFF
+PASS in 720 s on three cores), on the extracted core with the schematic
 blocks around it:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout main and extra rules | no violation |
-| LVS | 52 devices and 10 ports match |
-| Extraction | 2081 fF of wiring capacitance |
-| Area (`ldo_core.area_um2`) | 34340 um2, 178.8 x 192.1 um |
-| Undershoot for a 0.1 to 3 mA step, at most 150 mV | 21.3 to 38.1 mV over 60 runs, worst at ff_hot, 1.6 V, sample 1 |
+| LVS | 55 devices and 10 ports match |
+| Extraction | 2626 fF of wiring capacitance |
+| Area (`ldo_core.area_um2`) | 36574 um2, 187.5 x 195.1 um |
+| Undershoot for a 0.1 to 3 mA step, at most 150 mV | 21.4 to 38.4 mV over 60 runs, largest at ff_hot, 1.6 V, sample 7 |
 | Planted layout fault (CC2's bottom plates left unwired) | caught by LVS |
+
+| Corner | Undershoot at VIN 1.6 V | Undershoot at VIN 3.6 V |
+|---|---|---|
+| tt | 27.0 to 28.4 mV | 26.0 to 27.3 mV |
+| ss_cold | 22.4 to 23.6 mV | 21.4 to 22.6 mV |
+| ff_hot | 36.7 to 38.4 mV | 35.5 to 37.2 mV |
+
+In 22 of the 60 runs the operating point came from the transient fallback.
 
 While drawing, `signoff extract signoff/ldo_core.toml ldo_core` matches the
 layout against the schematic in a few seconds, and
