@@ -102,9 +102,23 @@ Convergence
   ("timestep too small") at ss_cold and ff_hot. Which samples failed changed
   with every change to the extracted netlist: resistor dummies of plain poly
   in place of shorted rppd units only moved the failure to two other
-  samples. Fix: the core configuration's fallback transient takes 5 ns
-  steps, in which each of the failed runs converged (ngspice on copies of
-  the sign-off decks) and all 60 runs of the sign-off run gave a value.
+  samples. A first fix gave the core configuration's fallback transient
+  5 ns steps, in which each failed run converged. Fix: the load-step bench
+  now starts from power-up with every node at zero, steps the load after
+  24 us at 0.1 mA, and needs no operating point at all. At ss_cold and
+  ff_hot, 1.6 and 3.6 V, without mismatch, it gives the undershoot of the
+  old bench to 0.6% in 10 ns steps (``signoff sim signoff/ldo.toml loadstep``
+  on the extracted core, old and new bench), and VOUT moves by less than
+  10 uV between 26 us and the step.
+- **The first operating point of the accuracy sweep failed in 3 to 10 of 30
+  mismatch samples at ss_cold** once the sink's source resistors were in.
+  Newton and gmin stepping ran away in the divider's rppd units at
+  VIN 3.6 V, and the fallback transient, which starts with every source at
+  full value, stopped ("timestep too small") in its first nanosecond. It
+  never failed from 1.6 V in the same samples. Fix: VIN rises from 1.6 V in
+  the sweep. All 90 runs of the accuracy rows then gave a value
+  (``signoff sim signoff/ldo.toml accuracy --samples 30`` at the three
+  corners, schematic core, commit 4049725).
 - **The accuracy sweep lost its operating point when VIN jumped back from
   1.6 to 3.6 V** at each new load. Fix: the load is the inner sweep, so VIN
   moves by 0.1 V at each restart.
