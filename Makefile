@@ -5,7 +5,7 @@ CORE := signoff/ldo_core.toml
 REVIEW := design/review.toml
 BUILD := build/generated
 
-.PHONY: all deps tools generated layout plot sim check test signoff pending review crossings clean
+.PHONY: all deps tools generated layout extract plot sim check test signoff pending review crossings clean
 
 all: sim
 
@@ -31,6 +31,12 @@ generated: deps tools
 layout: deps
 	$(PYTHON) layout/core.py
 
+# Magic's extraction with the parallel fingers merged, which every bench simulates
+extract: layout
+	$(SIGNOFF) extract layout/extract.toml ldo_core --to build/magic
+	mkdir -p build/extracted
+	$(PYTHON) layout/fingers.py build/magic/ldo_core.spice build/extracted/ldo_core.fingers.spice
+
 plot: layout
 	$(PYTHON) layout/plot.py doc/ldo_core.png
 
@@ -47,7 +53,7 @@ pending:
 signoff: generated
 	$(SIGNOFF) run $(CONFIG)
 
-check: test generated layout pending
+check: test generated extract pending
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run $(CORE)
 
