@@ -54,6 +54,18 @@ meas tran vmin_tm10 min v(vout) from=40u to=55u
 meas tran vmin_tm11 min v(vout) from=55u to=68u
 meas tran vmax_tm00 max v(vout) from=68u to=80u
 
+* EXTREMES WITHIN 10 US OF EACH TM EDGE
+meas tran high_tm01 max v(vout) from=30u to=40u
+meas tran high_tm10 max v(vout) from=40u to=50u
+meas tran high_tm11 max v(vout) from=55u to=65u
+meas tran high_tm00 max v(vout) from=68u to=78u
+meas tran low_tm01 min v(vout) from=30u to=40u
+meas tran low_tm10 min v(vout) from=40u to=50u
+meas tran low_tm11 min v(vout) from=55u to=65u
+meas tran low_tm00 min v(vout) from=68u to=78u
+let tm_peak = max(max(high_tm01, high_tm10), max(high_tm11, high_tm00))
+let tm_low = min(min(low_tm01, low_tm10), min(low_tm11, low_tm00))
+
 * A regulator that does not turn off fails here, whatever its windows show
 let worst = max(max(max(err_idle, err_load), max(err_buf, err_both)), err_back)
 if vout_before > 0.1 | vout_after > 0.1
@@ -73,5 +85,7 @@ echo "dip_tm01_mv = $&dip01"
 echo "dip_tm10_mv = $&dip10"
 echo "dip_tm11_mv = $&dip11"
 echo "peak_tm00_mv = $&peak00"
+echo "vout_tm_peak_v = $&tm_peak"
+echo "vout_tm_low_v = $&tm_low"
 .endc
 .end

@@ -203,3 +203,39 @@ Cases from the second reading
        before EN rises (``signoff sim``). Own rows ``off_before_enable``
        and ``off_after_disable``: VOUT under 17.4 mV before EN rises and
        under 5.8 mV at the end of the EN-low window (CI run).
+
+Findings of the first build
+---------------------------
+
+The first build was read again with its waveforms. The two findings below
+concern the test and bias blocks. Results come from ``signoff sim
+signoff/ldo.toml function --corner C --samples 0`` of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Test or run and result
+   * - R2
+     - The test load switched off in 0.15 to 0.2 us. At TM 11 to 00 VOUT
+       reached 1.333 V at ff_hot.
+     - REF follows the load gate down, a near-constant current discharges
+       both, and ITN is cut from the fast side of the level shifter.
+     - Own row ``tm_edge_peak``, the highest VOUT within 10 us of any TM
+       edge, at most 1.32 V: 1.235 V at tt, 1.207 V at ss_cold, 1.246 V at
+       ff_hot (1.240 to 1.250 V over three samples). The lowest is
+       1.175 V. The load rises in 2.1 to 2.3 us and falls in 1.2 to 3.3 us.
+   * - R3
+     - The spread of node voltages through the function run was 3.98 V at
+       ff_hot, from floating middle nodes in ldo_bias and kicked latch
+       nodes in ldo_test.
+     - Middle-node holds, slow current-starved enables, a defined level for
+       every cut line while disabled, and slower logic edges into the
+       level shifters.
+     - Row ``device_voltage``: 3.621 V at ff_hot, 3.320 V at tt. Not met,
+       because at ff_hot any kick past a rail counts. It stands in
+       ``signoff/pending``.
+

@@ -59,19 +59,53 @@ Start-up
   ff_hot. They were removed at first. Put back once the start-up step and the
   operating-point fallback below were in place, the same two keepers (1/0.5,
   gated by ENA and ENB) run at every corner, and ITN now ends 0.09 V above
-  VIN at ff_hot instead of 0.37 V.
+  VIN at ff_hot instead of 0.37 V. They are now pairs of 0.5/0.5 devices,
+  one on ENX or ENXB and one on ENA or ENB, as the middle-node holds below.
 - **The load switch's level shifter took its low node 0.5 V below GND.** When
   the load turns off, the shifter's ON node falls 3.6 V in about 2 ns, and
   the gate-drain capacitance of the weak latch PMOS kicks the undriven OFF
   node down with it, so that PMOS saw 4.1 V from gate to source at ff_hot.
-  Fix: a 4/2 PMOS gate capacitor from each latch node to VIN, which is full
-  while its node is low. Only a partial fix: the kick is now 0.28 V at
-  ff_hot (``signoff sim ... function --corner ff_hot --samples 0``), so
-  that PMOS still sees 3.9 V; the device voltage row stays open.
-- **The device voltage bound is still above 3.6 V.** What remains are the
-  middle nodes of the self-cascode mirrors in ldo_bias, left floating when
-  EN falls, 0.1 V above VIN and 0.3 V below GND. No device sees that
-  spread, but the bound is the spread of all nodes, so the row stays open.
+  A 4/2 PMOS gate capacitor from each latch node to VIN, full while its
+  node is low, only halved the kick, to 0.28 V. Fix: the gate capacitors
+  grown to 12/6 and 600 fF on LOAD_ON and BUF_ON, which slow the logic's
+  edges to a few ns. The latch nodes now stay within 17 mV of the rails at
+  ff_hot. A cross-coupled NMOS hold on each latch node kept them within
+  8 mV, but with it readout had no operating point at ss_cold, 3.6 V.
+- **The self-cascode middle nodes of ldo_bias floated while disabled.** Both
+  devices of each pair turned off together, and the gate's swing kicked the
+  middle node 0.1 V above VIN and 0.3 V below GND. Fix: two holds on each
+  middle node, one on ENX or ENXB that closes before PG and NG move at EN
+  low, and one on the slow ENA or ENB that opens after the node's current
+  flows at EN high.
+- **Enables switched in nanoseconds kicked every node that they released.**
+  With the test lines and middle nodes held, the bound was still 3.87 to
+  3.98 V, from nodes of ldo_ea, ldo_bias and ldo_test let go by the fast
+  edges of ENA and ENB with no current flowing. Fix: ENA and ENB
+  current-starved into 1 pF each, so they ramp in 3 to 5 us, and each level
+  that the enabled state holds carries 0.25 uA. The bound fell to 3.621 V
+  at ff_hot (``signoff sim signoff/ldo.toml function --corner ff_hot
+  --samples 0``).
+- **The slow enables released IEN before VCN was up.** IEN rose to 2.2 V,
+  VCP fell to 0.8 V and then kicked D2 in ldo_ea 60 to 140 mV above VIN, and
+  in one version GATE fell to 0 V and VOUT went to VIN for 5 us. VCN comes
+  from IEP, whose 6 pF node settles about 0.7 us after NG rises. Fix: PG
+  falls on ENX, ahead of both slow enables, and NG is held by a long switch
+  until ENB is near 1.25 V, about 1 us before ENB lets go of IEN.
+- **At EN low, ENB cut the bias of ldo_ea before ENA turned the pass device
+  off.** For about a microsecond GATE was driven by a half-biased stage 2,
+  and VOUT rose to 1.87 V. Fix: each main pull-up of ENA and ENB is gated by
+  the other enable, so ENB falls first at EN high and ENA falls first at EN
+  low.
+- **A hold of the PG diode's middle node to PG multiplied the PMOS copies.**
+  With the middle node at PG, each upper device mirrored the lower one at
+  16 times its ratio, 40 uA went into NG, and VOUT went to VIN at start-up
+  and after EN fell. Fix: every PMOS-side hold goes to VIN.
+- **IEP floated near 3.0 V while disabled.** VCN then held the NMOS buffer
+  of ldo_ea on, GATE sat 0.17 V below VIN, and VOUT was still 25 to 33 mV
+  at the end of the 20 us disable at ff_hot. Fix: a weak keeper from IEP to
+  VIN on ENA, weaker than the 5 uA sink. A switched keeper on ENX, or a
+  long one, kicked IEP 15 mV above VIN through its 26 fF gate, and a
+  diode-connected one did not lift the 6 pF node in 20 us.
 
 Convergence
 -----------
@@ -80,6 +114,8 @@ Convergence
   With ldo_test removed every run converged. The test load's reference REF
   and the load gate had no defined DC level while the load was off. Fix: an
   NMOS that holds REF at GND while LOAD_ON is low. One run of 90 still fails.
+  That hold went with the constant-current off-ramp of the test load, and a
+  switched keeper on the load gate took its place (test block).
 - **About one operating point in ten failed in some stability runs at
   1.6 V, and a few readout, load-step and accuracy runs had none.** In each
   the Newton iteration ran away inside the divider's rppd units (their
@@ -102,6 +138,21 @@ Convergence
 - **A start-up transient stopped at the arrival of IBIAS ("timestep too small"
   at vref).** Fix: 1 pF at the VREF pin in every testbench, as the pin and
   wire of the source.
+- **The function transient at ff_hot stopped at 80.107 us ("timestep too
+  small" at vref) for some sizes of the IEP keeper.** It stopped with
+  0.3/10, 0.3/16 and 0.3/20 um and runs with 0.4/20 um, which was kept. At
+  ss_cold it stopped at 80.06 us with a 0.3/20 clamp in ldo_test and runs
+  with 0.3/1. The cause is not known, so a change anywhere can bring it back.
+- **Operating points fail again in a few percent of mismatch samples.** With
+  the slow enables and the test-load changes, 5 of 30 accuracy samples
+  fail at ss_cold (every method, then the transient fallback, "timestep too
+  small"), against none of 30 before, and buffer_loop has none at ss_cold,
+  3.6 V. Every sample converges at tt and ff_hot. Each failure ends with the
+  divider's rppd units singular in gmin stepping, and the fallback then
+  stops at once. Which samples fail moves with any change of the netlist,
+  even a capacitor. The same buffer_loop deck converges in 23 s with the
+  fallback run from zero (``optran 0 0 0 10n 40u 0``), but with that setting
+  every accuracy sweep failed, so the setting was left as it is. Not fixed.
 
 Bias block
 ----------
@@ -115,6 +166,20 @@ Bias block
 - **The first bias-detect pull-up was far too strong.** A single 0.5/20 PMOS
   gave 2.3 to 3.6 uA at 3.6 V. Fix: four in series, under 0.92 uA against a
   5 uA pull-down.
+- **A fast RX kicked the NOR below it 3 V below GND.** The node between the
+  NOR's series PMOS followed RX's 3.6 V fall through the gate capacitance.
+  Fix: NOBIAS on the VIN side of the series pair, so that node is held,
+  55 fF on RX, and a 5/0.5 receiver device whose smaller gate couples less
+  of EN's edges into RX.
+- **A current limit on the receiver broke the operating point.** A 5 uA
+  copy of IBIAS below XMR made every DC method and the transient fallback
+  fail in readout at ss_cold, 3.6 V; above XMR it coupled RX's swing into
+  IBIAS. It was removed.
+- **A 1 uA pull-up on PG failed the operating-point transient.** PG could
+  not follow the step of VIN at the start of that transient, every PMOS copy
+  turned fully on, and readout at tt and ss_cold, 3.6 V had no operating
+  point. Fix: 1 pF of cmim from PG to VIN. An rppd RC that slowed ENXB had
+  the same effect on Newton and was replaced by a weak inverter.
 
 Test block
 ----------
@@ -126,6 +191,35 @@ Test block
 - **Load off-ramp too fast with a hard pull-down, and a µA tail without one.**
   Fix: a weak 0.15/40 pull-down gated at VOUT level, giving a 1.4 to 1.7 us
   fall.
+- **VOUT reached 1.333 V at ff_hot when TM went from 11 to 00.** REF was
+  shorted to GND, the load gate decayed exponentially through the 90 kohm
+  ramp resistor, and the 3 mA collapsed in 0.15 to 0.2 us. Fix: the
+  reference cascode XNCR opens with LOAD_ON, so REF follows the gate down,
+  and a 1/20 NMOS at VOUT (XNFALL) discharges both at about 1.4 uA. The
+  current now falls in 1.5 to 1.6 us (90 to 10%) and rises in 2.1 to 2.3 us,
+  and VOUT stays within 1.176 to 1.244 V within 10 us of every TM edge.
+- **ITN charged the load gate after XNCR opened.** The latch's high side
+  rises through its weak PMOS in up to 1 us at ss_cold, so ITN kept flowing
+  into REF, and the load current rose by 1.7 mA before it ramped down. Fix:
+  ITN's switch is driven from the fast side of the latch through an
+  inverter.
+- **The load gate had no DC path at 0 V while the load was off.** With REF
+  no longer held at GND, only XNFALL, whose gate is at VOUT, defined it, and
+  1 to 3 of 30 accuracy operating points failed at tt and ss_cold. Fix: a
+  switched keeper of a few megohms (a 0.3/100 NMOS with its gate on VIN).
+  Switched on its own gate it kicked the load gate 0.14 V low, and its
+  floating middle node was driven to 6 V by the model while VIN was under a
+  threshold, so it is clamped by a diode. Some accuracy operating points
+  still fail at ss_cold (see convergence).
+- **The buffer's PBIAS was parked at VIN while off.** At turn-on it fell
+  0.7 V before XPT conducted, and kicked NBIAS 15 mV below GND. Fix: the park
+  device removed. PBIAS rests a threshold below VIN on its own diode.
+- **The logic's sub-nanosecond edges kicked the latch and REF.** An RC of
+  100 kohm rppd and 600 fF slowed LOAD_ON and BUF_ON to 60 ns, but then
+  readout at ss_cold, 3.6 V had no operating point. Fix: 600 fF on each
+  input, which slows the edges to a few ns, and 1 pF of cmim from REF to
+  GND. A PMOS gate capacitor from REF to VIN did the same but dragged REF up
+  with the step of VIN in the operating-point transient.
 - **Buffer phase margin of -10 degrees in its first block deck.** The cmim
   size formula of that deck was wrong, so Cc was missing. Fix: side =
   sqrt(C / 1.5 fF/um2).

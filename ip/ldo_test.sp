@@ -9,39 +9,62 @@ XNI INB IN GND GND sg13_hv_nmos w=0.5u l=0.5u
 XPA ON OFF VIN VIN sg13_hv_pmos w=0.3u l=4u     ; weak, so a 1.2 V pull-down wins at ss -40 C and VIN 3.6 V
 XPB OFF ON VIN VIN sg13_hv_pmos w=0.3u l=4u
 XNA OFF IN SET GND sg13_hv_nmos w=2u l=0.5u     ; Vgs is only VOUT
-XNE SET ENA GND GND sg13_hv_nmos w=2u l=0.5u    ; IN counts only while ENA is high
+XNE SET ENA GND GND sg13_hv_nmos w=2u l=0.5u    ; IN counts only once ENB has let go of ON, so the two never fight
 XNB ON INB GND GND sg13_hv_nmos w=2u l=0.5u
 XND ON ENB GND GND sg13_hv_nmos w=1u l=0.5u     ; forces OFF while disabled, whatever IN and VOUT do
+XNS SET ENB GND GND sg13_hv_nmos w=1u l=0.5u    ; holds SET while XNE is off
 
 XCON ON GND cparasitic c=3f
 XCOFF OFF GND cparasitic c=3f
 * Gate capacitors to VIN, full while their node is low: they hold a low latch
-* node against the Miller kick of the other one falling, which took it 0.5 V
-* below GND (XPA's gate 4.1 V from its source at ff 125 C).
-XCKON VIN ON VIN VIN sg13_hv_pmos w=4u l=2u          ; about 35 fF against XPA's 2.8 fF gate-drain; halves the kick, to 0.28 V at ff 125 C
-XCKOFF VIN OFF VIN VIN sg13_hv_pmos w=4u l=2u        ; same, for the other node
+* node against the Miller kick of the other one falling. A cross-coupled NMOS
+* hold did better but made the operating point fail, since it turns the latch
+* into a full CMOS one.
+XCKON VIN ON VIN VIN sg13_hv_pmos w=12u l=6u         ; about 320 fF against 1.5 fF of gate-drain from the falling node
+XCKOFF VIN OFF VIN VIN sg13_hv_pmos w=12u l=6u       ; same, for the other node
 .ends ldo_test_shift
 
 
 .subckt ldo_test VIN VOUT GND VFB ATEST ASENSE LOAD_ON BUF_ON ITN ITP ENA ENB
 
 * ENABLES
+* The logic's edges take under 1 ns. Loaded here, they take a few ns and kick
+* the latch and the switches that they drive far less. An RC of rppd was
+* slower still but cost the operating point its convergence.
+XCFL LOAD_ON GND cap_cmim w=20u l=20u                  ; about 600 fF
+XCFB BUF_ON GND cap_cmim w=20u l=20u
 XSHIFTLOAD LOAD_ON LOAD_ONB LOAD_EN LOAD_DIS VIN VOUT GND ENA ENB ldo_test_shift
 XSHIFTBUF BUF_ON BUF_ONB BUF_EN BUF_DIS VIN VOUT GND ENA ENB ldo_test_shift
 
 * LOAD REFERENCE
 * ITN is cut here rather than diverted, so the bias mirror saturates and carries nothing while the load is off.
-XTN ITN LOAD_EN REF GND sg13_hv_nmos w=4u l=0.5u       ; carries 5 uA at high VIN
-XTP ITN LOAD_DIS REF ITN sg13_hv_pmos w=10u l=0.5u     ; own well on ITN, so at VIN 1.6 V the pin sits only 40 mV above REF
-XNCR REF VOUT CASR GND sg13_hv_nmos w=4u l=0.5u        ; cascode on VOUT, copies the load's drain voltage onto XNR
+XTP ITN LOAD_CUT REF ITN sg13_hv_pmos w=10u l=0.5u     ; own well on ITN, so at VIN 1.6 V the pin sits only 40 mV above REF
+
+* ITN must be cut when XNCR opens, or it charges REF and the load gate and the
+* load current rises by 1.7 mA at ss -40 C before it ramps down. The latch's
+* own high side rises through its weak PMOS in up to 1 us, so the cut comes
+* from the fast-falling side through an inverter.
+XPCUT LOAD_CUT LOAD_EN VIN VIN sg13_hv_pmos w=1u l=0.5u
+XNCUT LOAD_CUT LOAD_EN GND GND sg13_hv_nmos w=0.5u l=0.5u
+XNCR REF LOAD_ON CASR GND sg13_hv_nmos w=4u l=0.5u    ; cascode at VOUT while on, copies the load's drain voltage onto XNR
 XNR CASR REF GND GND sg13_hv_nmos w=4u l=1u            ; unit finger, 5 uA, Vgs 0.65 to 0.85 V over corners
+XNCH CASR LOAD_DIS GND GND sg13_hv_nmos w=1u l=0.5u    ; holds CASR while both devices above are off, on the latch, which rides out LOAD_ON's glitch as VOUT rises
+XCREF REF GND cap_cmim w=26u l=26u                     ; about 1 pF to GND, so the switch's gate edge kicks REF by millivolts only and a step of VIN does not
 
 * RAMP
-* The gate of the load swings through R_ramp and its own 2400 um^2 of gate, so the current ramps over about 2 us both ways.
-XRRAMP REF GATE GND rppd w=0.5u l=173u                 ; 90 kohm, 10-90% in 2.0 to 2.4 us on, 1.4 to 1.7 us off
-XNWEAK GATE LOAD_ONB GND GND sg13_hv_nmos w=0.15u l=40u   ; sub-uA pull-down, clears the tail within 40 us
+* On, the gate charges from REF through R_ramp. Off, XNCR opens the diode, so
+* REF follows the gate, and XNFALL discharges both with a near-constant current.
+XRRAMP REF GATE GND rppd w=0.5u l=173u                 ; 90 kohm, 10-90% in 2.1 to 2.3 us
+XNFALL GATE LOAD_ONB GND GND sg13_hv_nmos w=1u l=60u   ; gate at VOUT, 90-10% in 1.2 to 3.3 us with the keeper below
 XNHARD GATE ENB GND GND sg13_hv_nmos w=1u l=0.5u       ; hard off while disabled
-XNREF REF LOAD_ONB GND GND sg13_hv_nmos w=1u l=0.5u    ; reference held at GND while the load is off
+* XNFALL's gate is VOUT, so in Newton's first steps the gate had no DC path
+* that held at 0 V, and up to one operating point in ten failed in the
+* accuracy sweep. The long device is a resistor of a few megohms with its gate
+* on VIN, which never moves, switched in only while the load is off. Gated by
+* LOAD_CUT itself, its gate kicked the load gate 0.14 V low.
+XNKS GATE LOAD_CUT NKEEP GND sg13_hv_nmos w=0.3u l=0.5u
+XNKL NKEEP VIN GND GND sg13_hv_nmos w=0.3u l=100u      ; 0.2 to 0.6 uA from the gate at 0.65 V
+XNKC NKEEP NKEEP GND GND sg13_hv_nmos w=0.3u l=1u      ; clamp, since with VIN under a threshold the model drove the floating node to 6 V
 XCGATE GATE GND cparasitic c=20f
 
 * LOAD MIRROR
@@ -52,7 +75,6 @@ XCCASO CASO GND cparasitic c=20f
 * BUFFER BIAS
 XSPN ITP BUF_EN PBIAS GND sg13_hv_nmos w=2u l=0.5u     ; ITP pin stays above 0.6 V at VIN 1.6 V
 XSPP ITP BUF_DIS PBIAS VIN sg13_hv_pmos w=1u l=0.5u
-XPUP PBIAS BUF_EN VIN VIN sg13_hv_pmos w=1u l=0.5u     ; parks PBIAS at VIN while off
 XPB PBIAS PBIAS VIN VIN sg13_hv_pmos w=16u l=2u        ; 5 uA diode for ITP, Vsg 0.7 to 0.95 V
 XPT NBIAS PBIAS VIN VIN sg13_hv_pmos w=16u l=2u        ; 5 uA copy
 XNB NBIAS NBIAS GND GND sg13_hv_nmos w=10u l=2u ng=2   ; 5 uA, Vgs 0.6 to 0.8 V

@@ -82,14 +82,14 @@ own (off state, late bias, device voltage).
 
 | Cell | File | Content |
 |---|---|---|
-| ldo_bias | `ip/ldo_bias.sp` | IBIAS diode (always on), self-cascode mirrors, EN receiver against a mirrored 1 uA, bias detect that keeps the regulator off until IBIAS flows |
+| ldo_bias | `ip/ldo_bias.sp` | IBIAS diode (always on), self-cascode mirrors with their middle nodes held while disabled, EN receiver against a mirrored 1 uA, bias detect that keeps the regulator off until IBIAS flows, current-starved enables that ramp in 3 to 5 us |
 | ldo_ea | `ip/ldo_ea.sp` | NMOS-input current-mode stage 1, push-pull output branch with the two current buffers and a replica-matched fixed 14 uA in each |
 | ldo_hcc | `ip/ldo_hcc.sp` | CC1 (0.98 pF) to the NMOS buffer, CC2 (0.76 pF) to the PMOS buffer, split by their gm |
 | ldo_core | `ip/ldo_core.sp` | ldo_ea and ldo_hcc, the cell to be drawn |
 | ldo_pass | `ip/ldo_pass.sp` | sg13_hv PMOS, 480 um / 0.45 um |
 | ldo_divider | `ip/ldo_divider.sp` | six identical 5 kohm rppd units, 5:1 |
 | ldo_cout | `ip/ldo_cout.sp` | 27 cmim units of 50 x 50 um, typed out by `design/cout.py` |
-| ldo_test | `ip/ldo_test.sp` | ramped 3 mA load mirror, two-stage unity-gain buffer, level shifters |
+| ldo_test | `ip/ldo_test.sp` | 3 mA load mirror that ramps on through an RC and off on a near-constant current, two-stage unity-gain buffer, level shifters |
 | ldo_ctrl | `ip/ldo_ctrl.sp` | LOAD_ON = EN and TM0, BUF_ON = EN and TM1, kit AND cells on VOUT |
 | ldo_top | `ip/ldo_top.sp` | instances only |
 
