@@ -25,7 +25,7 @@ XMP2C D2 VCP P2 VIN sg13_hv_pmos w=10u l=0.5u ng=2     ; cascoded diodes copy at
 * NMOS-SIDE MIRROR
 XMP3 P3 D1 VIN VIN sg13_hv_pmos w=16u l=1u ng=4
 XMP3C D3 VCP P3 VIN sg13_hv_pmos w=10u l=0.5u ng=2     ; keeps the copy of M1's current independent of VIN
-XMN3 D3 D3 GND GND sg13_hv_nmos w=18u l=2u ng=4        ; plain diode, a cascode here overshot at turn-on
+XMN3 D3 D3 GND GND sg13_hv_nmos w=3.6u l=4u ng=4       ; plain diode, a cascode here overshot at turn-on; gm/ID 8 for matching
 
 * OUTPUT BRANCH
 XMPO CBP D2 VIN VIN sg13_hv_pmos w=16u l=1u ng=4       ; B = 1
@@ -34,7 +34,7 @@ XMPC GATE VCP CBP VIN sg13_hv_pmos w=48u l=0.5u ng=8   ; PMOS current buffer, gm
 XMNC GATE VCN CBN GND sg13_hv_nmos w=24u l=0.5u ng=4   ; NMOS current buffer, gm 305 uS at 16 uA
 XMNF CBN NF SF GND sg13_hv_nmos w=250u l=8u ng=20      ; copy of XMPR, 2000 um2 for 0.2% sigma
 XRNF SF GND GND rppd w=4u l=114u                       ; 7.5 kohm, gm*R of 1.5 makes the sink 2.5 times less sensitive to VT
-XMNO CBN D3 GND GND sg13_hv_nmos w=18u l=2u ng=4       ; B = 1
+XMNO CBN D3 GND GND sg13_hv_nmos w=3.6u l=4u ng=4      ; B = 1
 
 * FIXED SINK REFERENCE
 * The sink is a copy of a replica of XMPF rather than of IEN, so the two 14 uA

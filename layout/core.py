@@ -15,7 +15,7 @@ GROUPS = {
                  rows=["AB", "BA"]),
     "nbias": dict(finger=0.9, length=2.0, dummies=1, devices={"B": "XMNB", "T": "XMT", "C": "XMNCS"},
                   rows=["BTBCTBBTCBTB", "TBCBTCTBCBT"]),
-    "nmirror": dict(finger=4.5, length=2.0, dummies=1, devices={"D": "XMN3", "O": "XMNO"},
+    "nmirror": dict(finger=0.9, length=4.0, dummies=1, devices={"D": "XMN3", "O": "XMNO"},
                     rows=["DOOD"]),
     "ncascode": dict(finger=6.0, length=0.5, dummies=0, devices={"C": "XMNC", "R": "XMNDC"},
                      rows=["CCRR"]),
