@@ -51,7 +51,7 @@ destroy all
 alterparam ten=0.1u
 alterparam tbias=15u
 reset
-tran 5n 30u uic
+tran 10n 30u uic
 meas tran vout_nobias max v(vout) from=0 to=15u
 meas tran peak_late max v(vout) from=15u to=30u
 meas tran vout_late find v(vout) at=30u
@@ -63,7 +63,7 @@ destroy all
 * BIAS CURRENT LATE, EN LOW
 alterparam enlate=0.3
 reset
-tran 5n 30u uic
+tran 10n 30u uic
 meas tran vout_off max v(vout) from=0 to=30u
 echo "vout_no_bias_en_low_v = $&vout_off"
 .endc

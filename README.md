@@ -12,10 +12,10 @@ Technologies", Section II).
 
 The whole regulator exists as transistor-level SPICE and is simulated in
 ngspice at three corners with the kit's mismatch models. The error amplifier
-and compensation core (`ldo_core`) is drawn and signed off on its own
-configuration (see Drawn core below). The other blocks are not drawn yet, and
-`signoff/ldo.toml` still simulates every block, the core included, from its
-schematic.
+and compensation core (`ldo_core`) is drawn, signed off on its own
+configuration (see Drawn core below), and simulated from its extracted
+netlist in every bench of `signoff/ldo.toml`. The other blocks are not drawn
+yet and are simulated from their schematics.
 
 ## Block diagram
 
@@ -184,7 +184,19 @@ blocks around it:
 
 In 22 of the 60 runs the operating point came from the transient fallback.
 
-While drawing, `signoff extract signoff/ldo_core.toml ldo_core` matches the
+`make extract` runs Magic's extraction of the core through
+`layout/extract.toml` and merges the parallel fingers of each device in it
+(`layout/fingers.py`), and both configurations simulate that netlist. The
+merge keeps every wiring capacitor and sums each device's widths and junction
+areas, so a device simulates as the PSP model's own multi-finger device, and
+its mismatch is drawn once for the whole device as in the schematic. It cuts
+the core from 248 devices to 43 and a stability run to under a quarter of its time.
+On the same mismatch-free runs at tt the merged and the unmerged netlists
+gave phase margins within 0.1 degree and undershoots within 0.3%
+(`signoff sim signoff/ldo.toml stability loadstep --corner tt --samples 0`
+with and without the `extracted` key at commit 58ce49b).
+
+While drawing, `signoff extract layout/extract.toml ldo_core` matches the
 layout against the schematic in a few seconds, and
 `signoff run signoff/ldo_core.toml --only drc,lvs,pex` adds DRC and
 extraction.
