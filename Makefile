@@ -65,7 +65,7 @@ review: deps tools
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,tt_rc_wcs,tt_rc_bcs
 BENCHES := function accuracy stability loadstep psrr startup readout quiescent buffer_loop
 
-crossings: deps tools
+crossings: deps tools extract
 	mkdir -p build
 	$(SIGNOFF) sim $(REVIEW) $(BENCHES) --corner $(CROSSINGS) --samples 0 > build/crossings.log 2>&1; \
 	  status=$$?; cat build/crossings.log; exit $$status

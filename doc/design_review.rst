@@ -32,8 +32,9 @@ Findings of the plan
        current-mode stage with diode loads.
      - ``stability`` at every corner, Tian probe at GATE, loads 0 to 3 mA,
        TM = 00 and 10. ``loadstep`` waveform at tt.
-     - Phase margin at least 52.5 degrees over all 600 points (ff_hot,
-       1.6 V, sample 3) and undershoot at most 33.8 mV (CI run). The load
+     - Phase margin at least 50.7 degrees over all 600 points (ff_hot,
+       1.6 V, sample 3) and undershoot 22.3 to 39.2 mV, on the extracted
+       core (CI run at commit c5c7892). The load
        step at tt settles with no ringing (waveform of ``signoff sim ...
        loadstep --corner tt``).
    * - 2
@@ -51,10 +52,10 @@ Findings of the plan
        printed beside it as ``pm_vfb_deg``.
      - ``stability`` and the planted fault ``cc2_to_gate`` (CC2 returned to
        GATE), aimed at the phase margin row.
-     - With the fault the margin at tt falls to 43.1 degrees
-       (``signoff sim`` of the patched copy at tt). The CI run catches it
-       in its ``faults`` group: 42.0 degrees at ff_hot, 1.6 V, sample 3,
-       with 96 of 600 points under 45.
+     - The fault's build draws and extracts the patched copy again, since
+       the layout takes its nets from the schematic. The CI run catches it
+       in its ``faults`` group: 39.4 degrees at ff_hot, 1.6 V, sample 3,
+       with 200 of 600 points under 45, on the extracted core.
    * - 4
      - Start-up ran VOUT towards VIN.
      - high
@@ -134,11 +135,14 @@ Findings of the plan
      - One timed ``signoff run``, and each bench at ss_cold.
      - See the README for the CI time. Each bench at ss_cold, one core,
        wall clock (``signoff sim signoff/ldo.toml BENCH --corner ss_cold
-       --samples 0 -j 1`` at commit 430ac26): accuracy 1.7 s, stability
-       199.8 s, loadstep 7.2 s, psrr 1.7 s, startup 18.3 s, readout 8.7 s,
-       quiescent 3.9 s, buffer_loop 19.5 s, function 8.2 s. Stability is
-       the long one: 20 AC runs, and at ss_cold several operating points
-       come from ngspice's transient fallback (``doc/failures.rst``).
+       --samples 0 -j 1`` at commit 430ac26, schematic core): accuracy
+       1.7 s, stability 199.8 s, loadstep 7.2 s, psrr 1.7 s, startup 18.3 s,
+       readout 8.7 s, quiescent 3.9 s, buffer_loop 19.5 s, function 8.2 s.
+       On the extracted core each run took on average, eight at a time in
+       the CI run at commit c5c7892: stability 57 s, startup 50 s, accuracy
+       18 s, function 18 s, loadstep 16 s, psrr 15 s, quiescent 7 s,
+       readout 5.5 s, buffer_loop 5 s. The stability bench is still the
+       long one, with ten 16 us power-up transients a run (R6 below).
    * - 11
      - The buffer's input on VFB eats the phase-margin allowance.
      - low
@@ -146,17 +150,20 @@ Findings of the plan
        with TM = 00 and TM = 10.
      - ``stability`` at every corner, both test modes.
      - Both modes are part of the phase margin row of the CI run, which
-       gives at least 52.5 degrees.
+       gives at least 50.7 degrees on the extracted core (ff_hot, 1.6 V,
+       sample 3).
    * - 12
      - Regulation budgeted on loop gain.
      - low
      - EA gain from VFB to GATE of 60 dB or more at every point.
      - ``accuracy`` prints V(VFB) - V(VREF) and V(GATE).
      - Without mismatch, at each corner GATE moves 2.43 to 2.53 V while
-       V(VFB) - V(VREF) spans 4.3 to 6.4 mV, a DC gain of 52 to 55 dB. The
-       60 dB target is missed, while the output stays within -0.52 to
-       +0.55% (``signoff sim signoff/ldo.toml accuracy --samples 0`` at
-       commit 430ac26).
+       V(VFB) - V(VREF) spans 2.5 to 4.5 mV, a DC gain of 58.8 dB at tt,
+       59.7 dB at ss_cold and 55.1 dB at ff_hot on the extracted core
+       (``signoff sim signoff/ldo.toml accuracy --samples 0`` at commit
+       5f7e719). It was 52 to 55 dB at commit 430ac26. The 60 dB target is
+       still missed after three attempts (EA gain, below), while the output
+       stays within -0.30 to +0.33% without mismatch.
    * - 13
      - The model lacked node capacitances and the output range.
      - low
@@ -182,8 +189,11 @@ Cases from the second reading
        analog for ``ldo_core``, running ``stability`` and ``loadstep`` on
        its extracted netlist with ``ldo_pass`` and ``ldo_cout`` in place,
        comes with the drawn core.
-     - The analog configuration is not built yet and stands in
-       ``signoff/pending``.
+     - ``signoff/ldo_core.toml`` runs the load step on the extracted core
+       with ldo_pass and ldo_cout in place (SIGNOFF PASS in the CI run), and
+       the core's layout key in ``signoff/ldo.toml`` puts its extracted
+       netlist into every bench of the models configuration, stability
+       included.
    * - S2
      - With VIN up before IBIAS, GATE floats and VOUT can go towards VIN.
      - ``ldo_bias`` holds ENA low, and so the GATE pull-up on, until a
@@ -207,35 +217,145 @@ Cases from the second reading
 Findings of the first build
 ---------------------------
 
-The first build was read again with its waveforms. The two findings below
-concern the test and bias blocks. Results come from ``signoff sim
-signoff/ldo.toml function --corner C --samples 0`` of the schematic.
+The landed first build was read again as a design review reads it, with
+its waveforms and the crossing corners. Each finding below has its fix and
+the run that covers it. "CI run" is the ``signoff run`` of both
+configurations by ``.ci/run`` on a clean clone at the commit named in the
+README, on the extracted core.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 30 36
+   :widths: 4 22 8 22 22 22
 
    * - #
-     - Case
+     - Failing case
+     - Severity
      - Fix
-     - Test or run and result
+     - Test or run
+     - Result
+   * - R1
+     - VOUT moved 8.8 to 8.9 mV for 1 mV in series with the gate of XMNF
+       and 7.3 to 7.9 mV for 1 mV at XMPF (tt, ss_cold, ff_hot, 1 mA).
+       The accuracy row read -1.89% at ss_cold (3 sigma).
+     - high
+     - Equal 7.5 kohm rppd source resistors on XMNF and its replica XMND
+       (gm*R of 1.5), with 42 kohm under the cascode-bias diode XMNCB so
+       that VCN and CBN rise by the same 0.11 V and XMNF keeps its VDS.
+       The NMOS-side mirror of stage 1 (XMN3, XMNO) at 3.6/4 um and gm/ID
+       8 instead of 18. In the layout each fixed device is interdigitated
+       with its replica, their sources on tracks of their own, and the
+       two source resistors stand ABBA.
+     - Gate-offset runs (ngspice on copies of the accuracy deck at 1 mA).
+       A mismatch split at ss_cold, 1.6 V, 0 mA: 30 seeds with every group
+       but one held at its nominal (``mm_ok=0``). The accuracy rows.
+     - XMNF now moves VOUT 2.7 to 3.4 mV per mV, and XMPF is unchanged,
+       because GATE must reach 0.39 V below VIN at ff_hot and 0 mA, which
+       leaves no room for a resistor at XMPF. Split of the output sigma,
+       5.4 mV in all before: input pair 1.8, stage-1 PMOS loads 2.3, their
+       PMOS copies 2.3, NMOS-side mirror 2.1 (1.5 after), fixed PMOS 2.3,
+       fixed NMOS 1.5 (0.4 after), divider 0.4, the rest under 0.2.
+       Accuracy rows: +1.29% at ff_hot and -1.29% at ss_cold at 3 sigma of
+       30 samples, against +1.74% and -1.89% before (CI run). The design target of +/-1.7% is met.
+       The 60 dB EA gain stays open (three attempts below).
    * - R2
      - The test load switched off in 0.15 to 0.2 us. At TM 11 to 00 VOUT
        reached 1.333 V at ff_hot.
+     - high
      - REF follows the load gate down, a near-constant current discharges
        both, and ITN is cut from the fast side of the level shifter.
      - Own row ``tm_edge_peak``, the highest VOUT within 10 us of any TM
-       edge, at most 1.32 V: 1.235 V at tt, 1.207 V at ss_cold, 1.246 V at
-       ff_hot (1.240 to 1.250 V over three samples). The lowest is
-       1.175 V. The load rises in 2.1 to 2.3 us and falls in 1.2 to 3.3 us.
+       edge, at most 1.32 V, with the lowest printed beside it.
+     - Highest 1.251 V at tt, 1.218 V at ss_cold and 1.264 V at ff_hot, and
+       lowest 1.167, 1.174 and 1.166 V (CI run). The load rises in 2.1 to
+       2.3 us and falls in 1.2 to 3.3 us (function waveforms, schematic
+       core).
    * - R3
      - The spread of node voltages through the function run was 3.98 V at
        ff_hot, from floating middle nodes in ldo_bias and kicked latch
        nodes in ldo_test.
+     - medium
      - Middle-node holds, slow current-starved enables, a defined level for
        every cut line while disabled, and slower logic edges into the
        level shifters.
-     - Row ``device_voltage``: 3.621 V at ff_hot, 3.320 V at tt. Not met,
-       because at ff_hot any kick past a rail counts. It stands in
-       ``signoff/pending``.
+     - Row ``device_voltage``.
+     - 3.67 V at ff_hot, 3.33 V at tt (CI run at commit c5c7892). Not
+       met, because at ff_hot VIN is 3.6 V and any node kicked past a rail
+       counts. The largest kick there was D3 of ldo_ea, 70 mV below GND at
+       start-up: its row tracks ran beside those of CBN (16 fF) and VCN
+       (11 fF), which fall by 1 V while D3 carries no current. With D3's
+       tracks between its devices and the GND track the couplings are
+       0.9 fF each, D3 goes no lower than -0.14 mV, and the bound is 3.621 V at ff_hot
+       (``signoff sim signoff/ldo.toml function --corner ff_hot --samples
+       0``, extracted core). What is left are kicks of 10 to 21 mV at the
+       test load's gate, the level shifters' latch nodes and ENXB, at
+       real device terminals (a latch PMOS sees 3.617 V from source to
+       drain). The row stands in ``signoff/pending`` with its best figure.
+   * - R4
+     - ``make crossings`` named benches that its configuration lacked.
+     - medium
+     - ``design/review.toml`` holds every sign-off bench, and the target
+       runs all nine at the five crossing corners in one ``signoff sim``.
+     - ``make crossings`` once, after the circuit changes.
+     - ``make crossings`` at commit c5c7892 with the extracted core, no
+       mismatch, exit 0 (log in ``build/crossings.log``). Accuracy within
+       -0.25 to +0.33%. Phase margin at least 51.0 degrees (ff_hot_low),
+       52.5 (ff_cold) and 52.6 (tt_rc_bcs). Undershoot 23.6 to 38.5 mV.
+       PSRR at 10 kHz at least 45.3 dB and at 1 MHz 9.6 dB, both at ss_hot
+       1.6 V. Start-up peak at most 1.257 V (ff_cold). Readout within
+       0.044 mV. Quiescent current up to 106.3 uA (ff_hot_low) and 105.6 uA
+       at tt_rc_bcs 3.3 V. Buffer phase margin at least 64.6 degrees.
+       Function error at most 0.135%, test load 2.99 to 3.05 mA, TM-edge
+       peak at most 1.260 V, device-voltage bound 3.624 V at ff_cold.
+       Worse than at the sign-off corners, each a finding: PSRR at ss_hot
+       1.6 V (45.3 against 47.1 dB), which is below the PSRR row's 1.8 V and
+       still 5 dB above its limit; quiescent current at tt_rc_bcs (105.6
+       against 104.2 uA at tt), from the divider's lower resistance at bcs,
+       15 uA under its limit; and the device-voltage bound at ff_cold,
+       3.624 V, which stands with that row in ``signoff/pending``. No fix
+       was made for the first two, since each keeps its margin.
+   * - R5
+     - The README showed signoff's worst item, the one nearest either
+       limit, so the largest undershoot (33.8 mV) was hidden behind 19.3 mV.
+     - low
+     - ``doc/results.py`` makes the README's results table from the run's
+       values, with each row's lowest and highest value and where each was
+       taken.
+     - README, from the CI run.
+     - Done.
+   * - R6
+     - The stability bench took about 200 s at ss_cold, since most of its
+       40 operating points came from ngspice's transient fallback.
+     - low
+     - Each operating point starts where a 16 us power-up transient ends
+       and is finished by Newton in an S-parameter analysis in the same
+       run, whose impedance matrix gives both runs of each Tian probe, so
+       10 operating points in place of 40. The buffer-loop, readout and
+       PSRR benches work the same way, the load step starts from power-up,
+       and a run whose operating point has ENA low or VOUT outside 1.14 to
+       1.26 V is void.
+     - ``signoff sim signoff/ldo.toml stability --corner ss_cold --samples
+       0`` on the schematic core, before and after.
+     - 200 s before, 28 s after (commit fcebf7d, schematic core). On the
+       extracted core with merged fingers a run takes 44 s at ss_cold.
+       The phase margins moved by at most 0.0013 degree.
 
+EA gain from VFB to GATE
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The design review's target is 60 dB at every point of the accuracy sweep,
+taken as the GATE swing over the span of V(VFB) - V(VREF) without
+mismatch. Three attempts are recorded.
+
+- First build: 52 to 55 dB.
+- Source resistors on the fixed sink and its replica (kept): 59.3 dB at tt,
+  60.7 dB at ss_cold and 55.5 dB at ff_hot on the schematic core; 58.8,
+  59.7 and 55.1 dB on the extracted core with the NMOS-side mirror at
+  L = 4 um.
+- The fixed PMOS source and its replica at L = 7 um as well: 65.3, 67 and
+  61.7 dB, but the phase margin at tt fell from 55.1 to 53.1 degrees at
+  0 mA and from 58.6 to 52.7 degrees at 3 mA. Not kept. At L = 5 um the
+  margin fell by 0.9 to 3.6 degrees. An NMOS buffer at L = 1 um gave no
+  gain in accuracy and cost 1.5 degrees. Not kept.
+
+The output accuracy rows are met, so the 60 dB figure stays in
+``signoff/pending`` as the design review's own item.

@@ -39,6 +39,16 @@ Error amplifier and compensation
   needed 0.95 V of VGS at a 1.0 V common mode. Fix: a 16/4 pair at 2 uA a
   side on a 4 uA tail, which leaves 0.19 V across the tail.
 
+- **The fixed PMOS source and its replica at L = 7 um cost up to 6 degrees
+  of phase margin.** Doubling their length cut their share of the output
+  sigma from 2.3 to 0.8 mV and raised the EA gain above 60 dB at every
+  corner, but at tt the margin fell from 58.6 to 52.7 degrees at 3 mA
+  (``signoff sim ... stability --corner tt`` with and without the change).
+  The cause was not isolated. Fix: the PMOS pair stays at 3.5 um, and the
+  output offset is cut on the NMOS side instead.
+- **An NMOS buffer at L = 1 um cost 1.5 degrees and gained nothing in
+  accuracy.** Reverted.
+
 Start-up
 --------
 
@@ -155,6 +165,47 @@ Convergence
   the sweep. All 90 runs of the accuracy rows then gave a value
   (``signoff sim signoff/ldo.toml accuracy --samples 30`` at the three
   corners, schematic core, commit 4049725).
+- **Most operating points of the stability bench at 1.6 V came from the
+  transient fallback, so the bench ran 200 s at ss_cold.** Newton from zero
+  never converged in this circuit. The kit's PSP and r3_cmc models limit no
+  voltage step, and within ten iterations nodes of the error amplifier and
+  the bias block stood at tens to thousands of volts. Gmin stepping starts
+  with 1 mS on every node, where the output sits at 0 V with the test
+  load's reference pulled up, and has to creep across to the regulated
+  solution near 0.4 uS (about 50 small steps in a run traced at ss_cold,
+  1.6 V, ngspice on a copy of the sign-off deck). It gave up at 22 of the
+  40 operating points at tt and at 28 at ss_cold, 1.6 V (``signoff sim
+  signoff/ldo.toml stability --corner ss_cold --at vdd=1.6,3.6 --samples
+  0`` and the same at tt, at commit 3c963d0). Damped Newton steps
+  (``nodedamping``) did not help. Fix: in ``stability``, ``buffer_loop``
+  and ``readout`` each operating point starts where a 16 us power-up
+  transient ends and is finished by Newton in the analysis that follows it
+  in the same run. The two loop benches use ngspice's S-parameter analysis,
+  whose impedance matrix gives both runs of a Tian probe from one operating
+  point, so the stability bench needs 10 operating points instead of 40;
+  the readout bench runs a noise analysis at one frequency for its
+  operating point alone. Each of the three benches voids its run when an
+  operating point has ENA low or VOUT outside 1.14 to 1.26 V. Against the
+  old benches (each at tt, ss_cold and ff_hot, 1.6 and 3.6 V, without
+  mismatch and with three samples at ss_cold and ff_hot, at commit 3c963d0
+  and in a draft that stepped its power-up at 10 ns and was not merged)
+  phase margin moved by at most 0.0013 degree, the buffer's loop gain by
+  0.0001 dB and the readout error by 0.86 uV, and only where the old
+  operating point had been a transient one.
+- **The power-up transient stalled ("Too many iterations without
+  convergence"), which voids the run.** A sink on the output, on from the
+  start, dragged the unpowered output to -0.7 V, and 6 of 180 power-ups at
+  ss_cold stalled. With EN high while VIN ramped, both latch nodes of the
+  test buffer's level shifter rose with VIN and hung between their states.
+  Fix: EN rises at 3 us, once VIN is up, as in the start-up bench, and the
+  load steps in from 10 to 11 us. With that, steps of at most 20 ns still
+  stalled 2 of 100 readout power-ups at ff_hot, 1.6 V, in drafts of the
+  bench run with other mismatch seeds, and steps of at most 10 ns stalled
+  none of 320. The benches keep 20 ns, because 10 ns doubles the steps of
+  their power-ups and CI's CPU time already stood at 189 of its 200
+  minutes; no power-up stalled in the 60 stability, 180
+  readout and 6 buffer-loop runs of CI at commit c5c7892, and a stall
+  voids its run, so it fails CI rather than passing it.
 - **The accuracy sweep lost its operating point when VIN jumped back from
   1.6 to 3.6 V** at each new load. Fix: the load is the inner sweep, so VIN
   moves by 0.1 V at each restart.
@@ -176,6 +227,28 @@ Convergence
   even a capacitor. The same buffer_loop deck converges in 23 s with the
   fallback run from zero (``optran 0 0 0 10n 40u 0``), but with that setting
   every accuracy sweep failed, so the setting was left as it is. Not fixed.
+
+- **With the drawn core every bench ran four to five times slower.** The
+  extracted netlist holds each finger as a device of its own, 248 PSP
+  devices where the schematic core has 43, and one stability run took
+  171 s against 37 s with the fingers merged (ngspice on copies of one
+  sign-off deck). Fix: ``layout/fingers.py`` merges the parallel fingers
+  of Magic's extraction and keeps every wiring capacitor. On the same
+  mismatch-free runs at tt the phase margins agree within 0.1 degree and
+  the undershoots within 0.3%.
+- **4 of the 60 PSRR runs had no operating point on the extracted core.**
+  Newton, gmin and source stepping failed as in the other benches, and the
+  fallback transient stopped ("timestep too small"). Fix: the PSRR bench
+  powers up in a 16 us transient and takes the transfer from VIN to VOUT
+  from a noise analysis with VIN as its input, which follows the transient
+  in the same run. Without mismatch it gives the old bench's figures to
+  0.001 dB at the three corners, 1.8 and 3.6 V.
+- **The planted compensation fault no longer reached the simulation once
+  the core was drawn.** The patch changes the schematic, the extracted
+  netlist no longer matched it, and all 60 runs of the phase margin row
+  were void. Fix: the fault's build draws and extracts the patched copy
+  again (``make extract``), since the layout script takes its nets from
+  the schematic.
 
 Bias block
 ----------
@@ -250,6 +323,17 @@ Test block
 Layout
 ------
 
+- **D3 of ldo_ea went 70 mV below GND at start-up on the extracted core.**
+  Its Metal2 tracks in the row of XMN3 and XMNO ran beside those of CBN
+  (16 fF) and VCN (11 fF), and both fall by about 1 V just after ENB lets go
+  of D3 and before stage 1's current reaches it. The schematic, without
+  those couplings, kept D3 within 1 mV of GND. Fix: in each row D3's tracks
+  lie next to the devices with the supply's track beside them, which cuts
+  both couplings to 0.9 fF, and D3 now goes no lower than -0.14 mV
+  (``signoff sim signoff/ldo.toml function --corner ff_hot --samples 0``).
+  A weak pull-down that held VCP near its level while disabled cut VCN's
+  overshoot itself from 1.76 to 1.29 V on the schematic, but raised the
+  disabled supply current at ff_hot from 1.9 to 6.8 uA and was not kept.
 - **LVS found 16 capacitors on 16 top-plate nets.** The TopMetal1 bridges
   between the cmim units stopped 30 nm short of the plates, because the
   kit's cmim insets its TopMetal1 plate by 0.45 um and not the 0.42 um that

@@ -66,6 +66,11 @@ BUSES = ["GND", "VIN", "TAIL", "NB", "PB", "VCN", "VCP", "D1", "D2", "D3", "P1",
 PINS = ["INP", "INN", "IEN", "IEP", "ENA", "ENB"]
 SUPPLIES = ["GND", "VIN"]
 
+# Nets whose row tracks run between the device and the supply's track. D3 has
+# no current for about 0.5 us at start-up, and 16 fF to the CBN track and 11 fF
+# to the VCN track beside it took it 70 mV below GND when both fell.
+SHIELDED = ["D3"]
+
 SCHEMATIC = ["ip/ldo_ea.sp", "ip/ldo_hcc.sp"]
 OUTPUT = "build/gds/ldo_core.gds"
 
@@ -284,14 +289,24 @@ def gate_contact(layout, left, right, active, track):
     return centre
 
 
+def shielded(nets, supply):
+    """Tracks in order from the active, a shielded net first with the row's supply beside it."""
+    for net in SHIELDED:
+        if net in nets:
+            first = [net] + [supply] * (supply in nets)
+            return first + [other for other in nets if other not in first]
+    return nets
+
+
 def draw_row(layout, instances, y, row, left):
     """One floor row with its tap at y. Returns its extent and its M2 tracks."""
     segments = [segment for name, index in row for segment in segments_of(layout, instances, name, index)]
     pmos = {segment.pmos for segment in segments}
     assert len(pmos) == 1, "a floor row is all NMOS or all PMOS"
     pmos = pmos.pop()
-    below = list(dict.fromkeys(net for segment in segments for net in segment.gates))
-    above = list(dict.fromkeys(net for segment in segments for net in segment.diffusions))
+    supply = "VIN" if pmos else "GND"
+    below = shielded(list(dict.fromkeys(net for segment in segments for net in segment.gates)), supply)
+    above = shielded(list(dict.fromkeys(net for segment in segments for net in segment.diffusions)), supply)
 
     tap_height = 1.0 if pmos else 0.78
     tap_track = y + tap_height / 2

@@ -32,42 +32,49 @@ yet and are simulated from their schematics.
 
 ## Results
 
-From `signoff run signoff/ldo.toml` at commit 430ac26, run by `.ci/run` on a
-clean clone (three corners, 10 or 30 mismatch samples where a row asks for
-them). Every figure comes from the schematic netlists, since nothing was
-drawn at that commit, and there is no model yet. The phase margin and
-undershoot rows ask for the extracted core, so they are met only on the
-schematic core here; the run therefore ends `SIGNOFF OPEN`, not
-`SIGNOFF PASS`, and the open items stand in `signoff/pending`. The undershoot
-row has since been met on the extracted core in its own run (see Drawn core). Rows below the specification's are the project's
-own (off state, late bias, device voltage).
+From `.ci/run` on a clean clone with an empty HOME at commit c5c7892, which
+runs `signoff run signoff/ldo.toml` and then `signoff run
+signoff/ldo_core.toml` (three corners, 10 or 30 mismatch samples where a row
+asks for them). Every bench simulates the extracted core, with its fingers
+merged (see Drawn core), and the other blocks from their schematics. There is
+no model yet. `signoff/ldo.toml` ends `SIGNOFF OPEN`, with the model, logic
+and device-voltage rows open in `signoff/pending`, and
+`signoff/ldo_core.toml` ends `SIGNOFF PASS`. The table is made by
+`doc/results.py` from the two runs' `spec/values.csv` and `report.json`.
+Lowest and highest are taken over every corner, supply and sample of a row,
+and for a 3-sigma row over the mean -3 and +3 sigma of each corner. Rows
+below the specification's are the project's own (off state, late bias, TM
+edge, device voltage), and the last row is the core's own configuration.
 
-| Requirement | Limit | Worst | Where | Status | From |
-|---|---|---|---|---|---|
-| Output within 1.2 V +2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | at least -2, at most 2 % | 1.7367 % | ff_hot, 3sigma of 30 samples | met | schematic |
-| Output within 1.2 V -2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | at least -2, at most 2 % | -1.8853 % | ss_cold, 3sigma of 30 samples | met | schematic |
-| Phase margin from 0 mA (divider only) to 3 mA, extracted core | at least 45 deg | 52.46 deg | ff_hot vdd=1.6 sample 3 | met | schematic |
-| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core | at least 0, at most 150 mV | 19.316 mV | ss_cold vdd=3.6 sample 1 | met | schematic |
-| PSRR at 10 kHz and 3 mA, VIN 1.8 to 3.6 V | at least 40 dB | 44.597 dB | ff_hot vdd=3.6 sample 8 | met | schematic |
-| PSRR at 1 MHz and 3 mA, VIN 1.8 to 3.6 V (stretch) | at least 20 dB | 12.447 dB | ff_hot vdd=1.8 sample 2 | missed (stretch) | schematic |
-| Output within 2% of final from 20 us after enable, 0 mA, VIN 3.6 V | at least 0, at most 2 % | 6.299e-06 % | ff_hot vdd=3.6 sample 7 | met | schematic |
-| Output never above 1.32 V after enable, 0 mA, VIN 3.6 V | at least 0, at most 1.32 V | 1.2357 V | ff_hot vdd=3.6 sample 10 | met | schematic |
-| Test-pin readout within 8 mV of the feedback node into 10 kohm and 100 pF, mismatch 3 sigma | at least -8, at most 8 mV | 2.6539 mV | ff_hot vdd=3.6, 3sigma of 30 samples | met | schematic |
-| Quiescent current at typical, divider included, VIN 1.6 to 3.6 V | at least 0, at most 120 uA | 104.42 uA | tt vdd=3.6 sample 8 | met | schematic |
-| Whole IP with its logic regulates through enable and every test mode, typical | at least 0, at most 2 % | 0.15883 % | tt | met | schematic |
-| Whole IP with its logic regulates through enable and every test mode | at least 0, at most 2 % | 0.15883 % | tt | met | schematic |
-| On-chip test load of 3 mA, 10% | at least 2.7, at most 3.3 mA | 3.0512 mA | ff_hot | met | schematic |
-| Phase margin of the test buffer into 10 kohm and 100 pF | at least 45 deg | 65.824 deg | ff_hot vdd=3.6 | met | schematic |
-| Verilog-A model against transistors on load-step undershoot | at least 0, at most 15 % | | | not built yet | none |
-| Self-checking and reset bench of the control logic, failures | at least 0, at most 0 | | | not built yet | none |
-| Worst slack of the routed control logic at slow and fast corners, 5% derate | at least 0 ns | | | not built yet | none |
-| Routing and DRC violations of the routed control logic | at least 0, at most 0 | | | not built yet | none |
-| Output below 0.1 V with VIN up and EN at 0.3 V | at most 0.1 V | 0.017371 V | ss_cold vdd=3.6 | met | schematic |
-| Output below 0.1 V while IBIAS has not arrived, EN high | at most 0.1 V | 0.017339 V | ss_cold vdd=3.6 | met | schematic |
-| Output below 0.1 V while IBIAS has not arrived, EN low | at most 0.1 V | 0.017337 V | ss_cold vdd=3.6 | met | schematic |
-| Output never above 1.32 V when IBIAS arrives 10 us after VIN, EN high | at most 1.32 V | 1.215 V | ff_hot vdd=3.6 | met | schematic |
-| Output below 0.1 V after 20 us with EN at 0.3 V | at most 0.1 V | 0.0057775 V | ss_cold | met | schematic |
-| Largest spread of node voltages through the function run, a bound on every device's VDS, VGS and VGD | at most 3.6 V | 3.984 V | ff_hot | missed | schematic |
+| Requirement | Limit | Unit | Lowest | Where | Highest | Where | Status | From |
+|---|---|---|---|---|---|---|---|---|
+| Output within 1.2 V +2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.0502 | ss_cold, 3sigma of 30 samples | 1.2926 | ff_hot, 3sigma of 30 samples | met | extracted core |
+| Output within 1.2 V -2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.2946 | ss_cold, 3sigma of 30 samples | 0.82824 | ff_hot, 3sigma of 30 samples | met | extracted core |
+| Phase margin from 0 mA (divider only) to 3 mA, extracted core | at least 45 | deg | 50.707 | ff_hot vdd=1.6 sample 3 | 72.817 | ff_hot vdd=1.6 sample 6 | met | extracted core |
+| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core | 0 to 150 | mV | 22.286 | ss_cold vdd=3.6 sample 3 | 39.172 | ff_hot vdd=1.6 sample 2 | met | extracted core |
+| PSRR at 10 kHz and 3 mA, VIN 1.8 to 3.6 V | at least 40 | dB | 47.146 | ff_hot vdd=3.6 sample 2 | 51.185 | tt vdd=1.8 sample 3 | met | extracted core |
+| PSRR at 1 MHz and 3 mA, VIN 1.8 to 3.6 V (stretch) | at least 20 | dB | 12.339 | ff_hot vdd=1.8 sample 2 | 13.935 | tt vdd=3.6 sample 6 | missed (stretch) | extracted core |
+| Output within 2% of final from 20 us after enable, 0 mA, VIN 3.6 V | 0 to 2 | % | 3.6152e-06 | ss_cold vdd=3.6 sample 1 | 4.6502e-05 | ff_hot vdd=3.6 sample 3 | met | extracted core |
+| Output never above 1.32 V after enable, 0 mA, VIN 3.6 V | 0 to 1.32 | V | 1.2214 | ff_hot vdd=3.6 sample 8 | 1.2589 | ff_hot vdd=3.6 sample 4 | met | extracted core |
+| Test-pin readout within 8 mV of the feedback node into 10 kohm and 100 pF, mismatch 3 sigma | -8 to 8 | mV | -2.7543 | ff_hot vdd=1.6, 3sigma of 30 samples | 2.8884 | ff_hot vdd=3.6, 3sigma of 30 samples | met | extracted core |
+| Quiescent current at typical, divider included, VIN 1.6 to 3.6 V | 0 to 120 | uA | 96.173 | tt vdd=1.6 sample 2 | 104.16 | tt vdd=3.6 sample 6 | met | extracted core |
+| Whole IP with its logic regulates through enable and every test mode, typical | 0 to 2 | % | 0.12833 | tt | 0.12833 | tt | met | extracted core |
+| Whole IP with its logic regulates through enable and every test mode | 0 to 2 | % | 0.12833 | tt | 0.33129 | ff_hot | met | extracted core |
+| On-chip test load of 3 mA, 10% | 2.7 to 3.3 | mA | 2.9859 | ss_cold | 3.0508 | ff_hot | met | extracted core |
+| Phase margin of the test buffer into 10 kohm and 100 pF | at least 45 | deg | 65.807 | ff_hot vdd=3.6 | 72.026 | ss_cold vdd=3.6 | met | extracted core |
+| Verilog-A model against transistors on load-step undershoot | 0 to 15 | % |  |  |  |  | open, pending |  |
+| Self-checking and reset bench of the control logic, failures | 0 to 0 |  |  |  |  |  | open, pending |  |
+| Worst slack of the routed control logic at slow and fast corners, 5% derate | at least 0 | ns |  |  |  |  | open, pending |  |
+| Routing and DRC violations of the routed control logic | 0 to 0 |  |  |  |  |  | open, pending |  |
+| Output below 0.1 V with VIN up and EN at 0.3 V | at most 0.1 | V | 0.015372 | ff_hot vdd=3.6 | 0.017581 | ss_cold vdd=3.6 | met | extracted core |
+| Output below 0.1 V while IBIAS has not arrived, EN high | at most 0.1 | V | 0.015371 | ff_hot vdd=3.6 | 0.017578 | ss_cold vdd=3.6 | met | extracted core |
+| Output below 0.1 V while IBIAS has not arrived, EN low | at most 0.1 | V | 0.015369 | ff_hot vdd=3.6 | 0.017576 | ss_cold vdd=3.6 | met | extracted core |
+| Output never above 1.32 V when IBIAS arrives 10 us after VIN, EN high | at most 1.32 | V | 1.2304 | ff_hot vdd=3.6 | 1.246 | ss_cold vdd=3.6 | met | extracted core |
+| Output below 0.1 V after 20 us with EN at 0.3 V | at most 0.1 | V | 0.0033879 | ff_hot | 0.010165 | ss_cold | met | extracted core |
+| Output never above 1.32 V within 10 us of any TM edge, whole IP with its logic | at most 1.32 | V | 1.218 | ss_cold | 1.2635 | ff_hot | met | extracted core |
+| Largest spread of node voltages through the function run, a bound on every device's VDS, VGS and VGD | at most 3.6 | V | 1.6941 | ss_cold | 3.67 | ff_hot | open, pending | extracted core |
+
+| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core with the pass device and 100 pF in place | 0 to 150 | mV | 22.286 | ss_cold vdd=3.6 sample 3 | 39.172 | ff_hot vdd=1.6 sample 2 | met | extracted core |
 
 ## Pins
 
