@@ -118,7 +118,8 @@ Findings of the plan
      - ``function`` prints ``device_voltage_bound_v``, the largest spread
        of all node voltages through the run, which bounds every device's
        VDS, VGS and VGD. Own row ``device_voltage`` at most 3.6 V.
-     - Not met: 3.98 V at ff_hot just after EN falls (CI run). The cut
+     - Not met: 3.98 V at ff_hot just after EN falls (CI run), 3.621 V
+       since the repairs of R3. The cut
        bias lines ITN and ITP floated and were kicked 0.4 to 0.5 V beyond
        the rails (4.23 V); keepers now hold them, and gate capacitors hold
        the load switch's latch nodes. What remains sets the bound: the
@@ -220,8 +221,10 @@ Findings of the first build
 The landed first build was read again as a design review reads it, with
 its waveforms and the crossing corners. Each finding below has its fix and
 the run that covers it. "CI run" is the ``signoff run`` of both
-configurations by ``.ci/run`` on a clean clone at the commit named in the
-README, on the extracted core.
+configurations by ``.ci/run`` on a clean clone at commit c5c7892, on the
+extracted core, unless another commit is named. The README's table is from
+the same run at commit a1fc222, whose only circuit change is the shielded
+D3 tracks (R3).
 
 .. list-table::
    :header-rows: 1

@@ -32,7 +32,7 @@ yet and are simulated from their schematics.
 
 ## Results
 
-From `.ci/run` on a clean clone with an empty HOME at commit c5c7892, which
+From `.ci/run` on a clean clone with an empty HOME at commit a1fc222, which
 runs `signoff run signoff/ldo.toml` and then `signoff run
 signoff/ldo_core.toml` (three corners, 10 or 30 mismatch samples where a row
 asks for them). Every bench simulates the extracted core, with its fingers
@@ -40,41 +40,47 @@ merged (see Drawn core), and the other blocks from their schematics. There is
 no model yet. `signoff/ldo.toml` ends `SIGNOFF OPEN`, with the model, logic
 and device-voltage rows open in `signoff/pending`, and
 `signoff/ldo_core.toml` ends `SIGNOFF PASS`. The table is made by
-`doc/results.py` from the two runs' `spec/values.csv` and `report.json`.
-Lowest and highest are taken over every corner, supply and sample of a row,
-and for a 3-sigma row over the mean -3 and +3 sigma of each corner. Rows
-below the specification's are the project's own (off state, late bias, TM
-edge, device voltage), and the last row is the core's own configuration.
+`python3 doc/results.py CONFIG RUN_FOLDER "extracted core"` from each run's
+`spec/values.csv` and `report.json`. Lowest and highest are taken over every
+corner, supply and sample of a row, and for a 3-sigma row over the mean -3
+and +3 sigma of each corner. Rows below the specification's are the
+project's own (off state, late bias, TM edge, device voltage), and the last
+table is the core's own configuration. The planted compensation fault (CC2
+on GATE) is caught by the phase margin row, 39.7 degrees at ff_hot, 1.6 V,
+sample 3. In 52 of the 90 accuracy runs an operating point came from
+ngspice's transient fallback, which the sign-off notes.
 
 | Requirement | Limit | Unit | Lowest | Where | Highest | Where | Status | From |
 |---|---|---|---|---|---|---|---|---|
 | Output within 1.2 V +2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.0502 | ss_cold, 3sigma of 30 samples | 1.2926 | ff_hot, 3sigma of 30 samples | met | extracted core |
 | Output within 1.2 V -2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.2946 | ss_cold, 3sigma of 30 samples | 0.82824 | ff_hot, 3sigma of 30 samples | met | extracted core |
-| Phase margin from 0 mA (divider only) to 3 mA, extracted core | at least 45 | deg | 50.707 | ff_hot vdd=1.6 sample 3 | 72.817 | ff_hot vdd=1.6 sample 6 | met | extracted core |
-| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core | 0 to 150 | mV | 22.286 | ss_cold vdd=3.6 sample 3 | 39.172 | ff_hot vdd=1.6 sample 2 | met | extracted core |
-| PSRR at 10 kHz and 3 mA, VIN 1.8 to 3.6 V | at least 40 | dB | 47.146 | ff_hot vdd=3.6 sample 2 | 51.185 | tt vdd=1.8 sample 3 | met | extracted core |
-| PSRR at 1 MHz and 3 mA, VIN 1.8 to 3.6 V (stretch) | at least 20 | dB | 12.339 | ff_hot vdd=1.8 sample 2 | 13.935 | tt vdd=3.6 sample 6 | missed (stretch) | extracted core |
-| Output within 2% of final from 20 us after enable, 0 mA, VIN 3.6 V | 0 to 2 | % | 3.6152e-06 | ss_cold vdd=3.6 sample 1 | 4.6502e-05 | ff_hot vdd=3.6 sample 3 | met | extracted core |
-| Output never above 1.32 V after enable, 0 mA, VIN 3.6 V | 0 to 1.32 | V | 1.2214 | ff_hot vdd=3.6 sample 8 | 1.2589 | ff_hot vdd=3.6 sample 4 | met | extracted core |
+| Phase margin from 0 mA (divider only) to 3 mA, extracted core | at least 45 | deg | 50.739 | ff_hot vdd=1.6 sample 3 | 73.662 | ff_hot vdd=1.6 sample 6 | met | extracted core |
+| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core | 0 to 150 | mV | 22.135 | ss_cold vdd=3.6 sample 3 | 38.875 | ff_hot vdd=1.6 sample 9 | met | extracted core |
+| PSRR at 10 kHz and 3 mA, VIN 1.8 to 3.6 V | at least 40 | dB | 47.121 | ff_hot vdd=3.6 sample 2 | 51.136 | tt vdd=1.8 sample 3 | met | extracted core |
+| PSRR at 1 MHz and 3 mA, VIN 1.8 to 3.6 V (stretch) | at least 20 | dB | 12.355 | ff_hot vdd=1.8 sample 2 | 13.934 | tt vdd=3.6 sample 6 | missed (stretch) | extracted core |
+| Output within 2% of final from 20 us after enable, 0 mA, VIN 3.6 V | 0 to 2 | % | 3.6156e-06 | ss_cold vdd=3.6 sample 1 | 4.6489e-05 | ff_hot vdd=3.6 sample 3 | met | extracted core |
+| Output never above 1.32 V after enable, 0 mA, VIN 3.6 V | 0 to 1.32 | V | 1.22 | ff_hot vdd=3.6 sample 8 | 1.2624 | ff_hot vdd=3.6 sample 4 | met | extracted core |
 | Test-pin readout within 8 mV of the feedback node into 10 kohm and 100 pF, mismatch 3 sigma | -8 to 8 | mV | -2.7543 | ff_hot vdd=1.6, 3sigma of 30 samples | 2.8884 | ff_hot vdd=3.6, 3sigma of 30 samples | met | extracted core |
 | Quiescent current at typical, divider included, VIN 1.6 to 3.6 V | 0 to 120 | uA | 96.173 | tt vdd=1.6 sample 2 | 104.16 | tt vdd=3.6 sample 6 | met | extracted core |
-| Whole IP with its logic regulates through enable and every test mode, typical | 0 to 2 | % | 0.12833 | tt | 0.12833 | tt | met | extracted core |
-| Whole IP with its logic regulates through enable and every test mode | 0 to 2 | % | 0.12833 | tt | 0.33129 | ff_hot | met | extracted core |
+| Whole IP with its logic regulates through enable and every test mode, typical | 0 to 2 | % | 0.12831 | tt | 0.12831 | tt | met | extracted core |
+| Whole IP with its logic regulates through enable and every test mode | 0 to 2 | % | 0.12831 | tt | 0.33129 | ff_hot | met | extracted core |
 | On-chip test load of 3 mA, 10% | 2.7 to 3.3 | mA | 2.9859 | ss_cold | 3.0508 | ff_hot | met | extracted core |
-| Phase margin of the test buffer into 10 kohm and 100 pF | at least 45 | deg | 65.807 | ff_hot vdd=3.6 | 72.026 | ss_cold vdd=3.6 | met | extracted core |
+| Phase margin of the test buffer into 10 kohm and 100 pF | at least 45 | deg | 65.806 | ff_hot vdd=3.6 | 72.025 | ss_cold vdd=3.6 | met | extracted core |
 | Verilog-A model against transistors on load-step undershoot | 0 to 15 | % |  |  |  |  | open, pending |  |
 | Self-checking and reset bench of the control logic, failures | 0 to 0 |  |  |  |  |  | open, pending |  |
 | Worst slack of the routed control logic at slow and fast corners, 5% derate | at least 0 | ns |  |  |  |  | open, pending |  |
 | Routing and DRC violations of the routed control logic | 0 to 0 |  |  |  |  |  | open, pending |  |
-| Output below 0.1 V with VIN up and EN at 0.3 V | at most 0.1 | V | 0.015372 | ff_hot vdd=3.6 | 0.017581 | ss_cold vdd=3.6 | met | extracted core |
-| Output below 0.1 V while IBIAS has not arrived, EN high | at most 0.1 | V | 0.015371 | ff_hot vdd=3.6 | 0.017578 | ss_cold vdd=3.6 | met | extracted core |
-| Output below 0.1 V while IBIAS has not arrived, EN low | at most 0.1 | V | 0.015369 | ff_hot vdd=3.6 | 0.017576 | ss_cold vdd=3.6 | met | extracted core |
-| Output never above 1.32 V when IBIAS arrives 10 us after VIN, EN high | at most 1.32 | V | 1.2304 | ff_hot vdd=3.6 | 1.246 | ss_cold vdd=3.6 | met | extracted core |
-| Output below 0.1 V after 20 us with EN at 0.3 V | at most 0.1 | V | 0.0033879 | ff_hot | 0.010165 | ss_cold | met | extracted core |
-| Output never above 1.32 V within 10 us of any TM edge, whole IP with its logic | at most 1.32 | V | 1.218 | ss_cold | 1.2635 | ff_hot | met | extracted core |
-| Largest spread of node voltages through the function run, a bound on every device's VDS, VGS and VGD | at most 3.6 | V | 1.6941 | ss_cold | 3.67 | ff_hot | open, pending | extracted core |
+| Output below 0.1 V with VIN up and EN at 0.3 V | at most 0.1 | V | 0.015373 | ff_hot vdd=3.6 | 0.017582 | ss_cold vdd=3.6 | met | extracted core |
+| Output below 0.1 V while IBIAS has not arrived, EN high | at most 0.1 | V | 0.015372 | ff_hot vdd=3.6 | 0.017578 | ss_cold vdd=3.6 | met | extracted core |
+| Output below 0.1 V while IBIAS has not arrived, EN low | at most 0.1 | V | 0.01537 | ff_hot vdd=3.6 | 0.017576 | ss_cold vdd=3.6 | met | extracted core |
+| Output never above 1.32 V when IBIAS arrives 10 us after VIN, EN high | at most 1.32 | V | 1.229 | ff_hot vdd=3.6 | 1.2456 | ss_cold vdd=3.6 | met | extracted core |
+| Output below 0.1 V after 20 us with EN at 0.3 V | at most 0.1 | V | 0.0033865 | ff_hot | 0.010164 | ss_cold | met | extracted core |
+| Output never above 1.32 V within 10 us of any TM edge, whole IP with its logic | at most 1.32 | V | 1.218 | ss_cold | 1.2637 | ff_hot | met | extracted core |
+| Largest spread of node voltages through the function run, a bound on every device's VDS, VGS and VGD | at most 3.6 | V | 1.6944 | ss_cold | 3.6207 | ff_hot | open, pending | extracted core |
 
-| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core with the pass device and 100 pF in place | 0 to 150 | mV | 22.286 | ss_cold vdd=3.6 sample 3 | 39.172 | ff_hot vdd=1.6 sample 2 | met | extracted core |
+| Requirement | Limit | Unit | Lowest | Where | Highest | Where | Status | From |
+|---|---|---|---|---|---|---|---|---|
+| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core with the pass device and 100 pF in place | 0 to 150 | mV | 22.135 | ss_cold vdd=3.6 sample 3 | 38.875 | ff_hot vdd=1.6 sample 9 | met | extracted core |
 
 ## Pins
 
@@ -148,6 +154,12 @@ and XRND are each drawn as two 2 um units in parallel, which LVS merges into
 the schematic's single 4 um device. The dummy units at the ends of their row
 are rppd units with both heads on GND, which LVS drops.
 
+D3, the input of the NMOS-side mirror, carries no current for about 0.5 us
+at start-up, while CBN and VCN fall by about 1 V. In each row its Metal2
+tracks lie next to the devices, with the supply's track beside them
+(`SHIELDED` in the script), which keeps its coupling to either net under
+1 fF.
+
 | Group | Devices | Arrangement |
 |---|---|---|
 | Input pair | XM1, XM2 | two rows, AB over BA (common centroid), with dummies |
@@ -170,26 +182,27 @@ are rppd units with both heads on GND, which LVS drops.
 | GATE | Metal2 | right edge, just above the GND strap |
 | VOUT | TopMetal1 | right edge, at the capacitor array |
 
-From `signoff run signoff/ldo_core.toml -j 3` at commit 2a469e3 (SIGNOFF
-PASS in 720 s on three cores), on the extracted core with the schematic
-blocks around it:
+From `signoff run signoff/ldo_core.toml` in `.ci/run` at commit a1fc222
+(SIGNOFF PASS, 137 s of its checks on 8 cores), on the extracted core with
+the schematic blocks around it:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout main and extra rules | no violation |
 | LVS | 55 devices and 10 ports match |
-| Extraction | 2626 fF of wiring capacitance |
+| Extraction | 2597 fF of wiring capacitance |
 | Area (`ldo_core.area_um2`) | 36574 um2, 187.5 x 195.1 um |
-| Undershoot for a 0.1 to 3 mA step, at most 150 mV | 21.4 to 38.4 mV over 60 runs, largest at ff_hot, 1.6 V, sample 7 |
+| Undershoot for a 0.1 to 3 mA step, at most 150 mV | 22.1 to 38.9 mV over 60 runs, largest at ff_hot, 1.6 V, sample 9 |
 | Planted layout fault (CC2's bottom plates left unwired) | caught by LVS |
 
 | Corner | Undershoot at VIN 1.6 V | Undershoot at VIN 3.6 V |
 |---|---|---|
-| tt | 27.0 to 28.4 mV | 26.0 to 27.3 mV |
-| ss_cold | 22.4 to 23.6 mV | 21.4 to 22.6 mV |
-| ff_hot | 36.7 to 38.4 mV | 35.5 to 37.2 mV |
+| tt | 28.0 to 28.7 mV | 26.9 to 27.6 mV |
+| ss_cold | 23.1 to 23.8 mV | 22.1 to 22.8 mV |
+| ff_hot | 38.0 to 38.9 mV | 36.7 to 37.6 mV |
 
-In 22 of the 60 runs the operating point came from the transient fallback.
+Each load step starts from a power-up transient, so no operating point of
+these runs came from a fallback.
 
 `make extract` runs Magic's extraction of the core through
 `layout/extract.toml` and merges the parallel fingers of each device in it
@@ -229,12 +242,15 @@ Two commands do all the set-up on a fresh machine:
   runs `signoff run signoff/ldo.toml` and then
   `signoff run signoff/ldo_core.toml`. This is what CI runs (`.ci/run`).
 
-On 8 cores `.ci/run` took 1201 s (20 minutes) at commit 430ac26, of which
-the specification rows took 668 s and the planted fault 526 s.
+On 8 cores `.ci/run` took 1449 s (24 minutes) at commit a1fc222, with
+183 minutes of CPU time (`user` of `time .ci/run`). The sign-off reported
+928 s for the specification rows of `signoff/ldo.toml`, 386 s for its
+planted fault and 137 s for the checks of the core's own configuration.
 
 `make review` repeats the design runs of the review table
-(`doc/design_review.rst`), and `make crossings` runs the benches at the
-corner crossings outside CI.
+(`doc/design_review.rst`), and `make crossings` runs all nine benches at the
+five corner crossings outside CI; its last run's figures are in the review
+table (R4).
 
 ## Open items
 
