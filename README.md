@@ -245,7 +245,14 @@ Two commands do all the set-up on a fresh machine:
 On 8 cores `.ci/run` took 1449 s (24 minutes) at commit a1fc222, with
 183 minutes of CPU time (`user` of `time .ci/run`). The sign-off reported
 928 s for the specification rows of `signoff/ldo.toml`, 386 s for its
-planted fault and 137 s for the checks of the core's own configuration.
+planted fault and 137 s for the checks of the core's own configuration. The
+next run, at commit e9f3ff4 with the same circuit and benches, took 1575 s
+and 200 minutes of CPU time (199 min 38 s), so the CPU time sits at its
+200-minute budget. The stability bench takes the largest share (about 49
+CPU-minutes for its 60 runs, from the times of their run folders, and the
+planted fault runs it again), and in one of its runs at ss_cold, repeated in
+ngspice with the S-parameter analysis left out, the ten 16 us power-up
+transients took as long as the whole run.
 
 `make review` repeats the design runs of the review table
 (`doc/design_review.rst`), and `make crossings` runs all nine benches at the
