@@ -58,9 +58,9 @@ XCEX ENX GND cparasitic c=3f
 
 * ENXB is slowed to about 10 ns, so that its edge kicks the node below the
 * switch of ENA's pull-down less than that node's current refills it.
-XPX ENXB ENX VIN VIN sg13_hv_pmos w=0.3u l=2u
-XMX ENXB ENX GND GND sg13_hv_nmos w=0.3u l=2u
-XCEXB ENXB GND cap_cmim w=6u l=6u
+XPX ENXB ENX VIN VIN sg13_hv_pmos w=0.3u l=2u               ; weak, W/L 0.15, with XCEXB gives the 10 ns edge
+XMX ENXB ENX GND GND sg13_hv_nmos w=0.3u l=2u               ; as XPX
+XCEXB ENXB GND cap_cmim w=6u l=6u                           ; about 55 fF, sets the ENXB edge
 
 * SLOW ENABLES
 * ENA and ENB are current-starved, so they ramp in 3 to 5 us and every
@@ -71,25 +71,25 @@ XCEXB ENXB GND cap_cmim w=6u l=6u
 * exceed that to push it past a rail. The switches sit on the output side, so
 * the sources of the current copies never move and kick neither PB nor IBIAS.
 XPBU1 nbu1 PB VIN VIN sg13_hv_pmos w=4u l=4u              ; 1 uA up while ENA is low
-XPBU2 nbu0 PB nbu1 VIN sg13_hv_pmos w=16u l=1u
+XPBU2 nbu0 PB nbu1 VIN sg13_hv_pmos w=16u l=1u              ; cascode, W/L 16x the lower device
 XPBS ENB ENA nbu0 VIN sg13_hv_pmos w=1u l=0.5u             ; switch
 XPBK1 nbk1 PB VIN VIN sg13_hv_pmos w=1u l=4u               ; 0.25 uA up, always on
-XPBK2 ENB PB nbk1 VIN sg13_hv_pmos w=4u l=1u
+XPBK2 ENB PB nbk1 VIN sg13_hv_pmos w=4u l=1u                ; cascode, W/L 16x the lower device
 XMBS ENB ENX nbd0 GND sg13_hv_nmos w=1u l=0.5u             ; switch
 XMBD2 nbd0 IBIAS nbd1 GND sg13_hv_nmos w=6.4u l=1u         ; 2 uA down while ENX is high
-XMBD1 nbd1 IBIAS GND GND sg13_hv_nmos w=1.6u l=4u
+XMBD1 nbd1 IBIAS GND GND sg13_hv_nmos w=1.6u l=4u           ; lower device, 2 uA at 0.8 of a unit's W/L
 XPBH ENB BIASOK VIN VIN sg13_hv_pmos w=1u l=0.5u           ; ENB high while IBIAS is absent
 XCEB ENB GND cparasitic c=10f
 XCBU ENB VIN cap_cmim w=26u l=26u                          ; about 1 pF, ramps of 0.7 V/us at EN high
 
 XPAU1 nau1 PB VIN VIN sg13_hv_pmos w=4u l=4u              ; 1 uA up while ENB is low
-XPAU2 nau0 PB nau1 VIN sg13_hv_pmos w=16u l=1u
+XPAU2 nau0 PB nau1 VIN sg13_hv_pmos w=16u l=1u              ; cascode, W/L 16x the lower device
 XPAS ENA ENB nau0 VIN sg13_hv_pmos w=1u l=0.5u             ; switch
 XMAS ENA ENXB nad0 GND sg13_hv_nmos w=1u l=0.5u            ; switch
 XMAD2 nad0 IBIAS nad1 GND sg13_hv_nmos w=6.4u l=1u         ; 2 uA down while ENX is low
-XMAD1 nad1 IBIAS GND GND sg13_hv_nmos w=1.6u l=4u
+XMAD1 nad1 IBIAS GND GND sg13_hv_nmos w=1.6u l=4u           ; lower device, 2 uA at 0.8 of a unit's W/L
 XMAK2 ENA IBIAS nak1 GND sg13_hv_nmos w=1.6u l=2u          ; 0.25 uA down, always on
-XMAK1 nak1 IBIAS GND GND sg13_hv_nmos w=0.4u l=8u
+XMAK1 nak1 IBIAS GND GND sg13_hv_nmos w=0.4u l=8u           ; lower device, 0.25 uA at 0.1 of a unit's W/L
 XMAH ENA NOBIAS GND GND sg13_hv_nmos w=1u l=0.5u           ; ENA low while IBIAS is absent
 XCEA ENA GND cparasitic c=10f
 XCAD ENA GND cap_cmim w=26u l=26u                          ; as XCBU
@@ -104,8 +104,8 @@ XPD2 PG PG pd1 VIN sg13_hv_pmos w=40u l=1u ng=2
 * that ENB and ENA release, and rises on a 1 uA copy in about 1 us. The
 * capacitor carries PG up with a step of VIN, which a 1 uA pull-up could not,
 * and without it the operating-point transient failed.
-XPUL1 npl1 PB VIN VIN sg13_hv_pmos w=4u l=4u
-XPUL2 npl2 PB npl1 VIN sg13_hv_pmos w=16u l=1u
+XPUL1 npl1 PB VIN VIN sg13_hv_pmos w=4u l=4u                ; 1 uA, 0.4 of a PMOS unit
+XPUL2 npl2 PB npl1 VIN sg13_hv_pmos w=16u l=1u              ; cascode, W/L 16x the lower device
 XPU PG ENX npl2 VIN sg13_hv_pmos w=1u l=0.5u              ; switch on the PG side, where it carries the current
 XCPGU PG VIN cap_cmim w=26u l=26u                          ; about 1 pF
 XCPG PG GND cparasitic c=10f
@@ -128,7 +128,7 @@ XMG2 NG NG ng1 GND sg13_hv_nmos w=8u l=1u
 * and falls after the middle-node holds have closed. A 5 uA copy below it and
 * the capacitor keep that fall near 0.2 us.
 XMGD NG ENB ngx GND sg13_hv_nmos w=1u l=10u               ; 2.5 uA at VGS 1.25 V, ff 125 C
-XMGL2 ngx IBIAS ngl1 GND sg13_hv_nmos w=16u l=1u ng=2
+XMGL2 ngx IBIAS ngl1 GND sg13_hv_nmos w=16u l=1u ng=2       ; cascode, W/L 16x the lower device
 XMGL1 ngl1 IBIAS GND GND sg13_hv_nmos w=4u l=4u ng=2      ; two units
 XNGH NG NOBIAS GND GND sg13_hv_nmos w=1u l=0.5u           ; NG low while IBIAS is absent
 XCNGS NG GND cap_cmim w=16u l=16u                          ; about 380 fF
@@ -146,29 +146,29 @@ XMT2 ITP NG mt1 GND sg13_hv_nmos w=16u l=1u ng=2
 * node has two holds in parallel. The one on ENX or ENXB closes first at EN
 * low, before PG rises and NG falls. The one on the slow ENA or ENB opens last
 * at EN high, after the node's current flows, so neither edge kicks it.
-XHD pd1 ENX VIN VIN sg13_hv_pmos w=0.5u l=0.5u
-XHDL pd1 ENA VIN VIN sg13_hv_pmos w=0.5u l=0.5u
-XHE pe1 ENX VIN VIN sg13_hv_pmos w=0.5u l=0.5u
-XHEL pe1 ENA VIN VIN sg13_hv_pmos w=0.5u l=0.5u
-XHT pt1 ENX VIN VIN sg13_hv_pmos w=0.5u l=0.5u
-XHTL pt1 ENA VIN VIN sg13_hv_pmos w=0.5u l=0.5u
-XHF pf1 ENX VIN VIN sg13_hv_pmos w=0.5u l=0.5u
-XHFL pf1 ENA VIN VIN sg13_hv_pmos w=0.5u l=0.5u
-XHG ng1 ENXB GND GND sg13_hv_nmos w=0.5u l=0.5u
-XHGL ng1 ENB GND GND sg13_hv_nmos w=0.5u l=0.5u
-XHM me1 ENXB GND GND sg13_hv_nmos w=0.5u l=0.5u
-XHML me1 ENB GND GND sg13_hv_nmos w=0.5u l=0.5u
-XHN mt1 ENXB GND GND sg13_hv_nmos w=0.5u l=0.5u
-XHNL mt1 ENB GND GND sg13_hv_nmos w=0.5u l=0.5u
+XHD pd1 ENX VIN VIN sg13_hv_pmos w=0.5u l=0.5u              ; carries no current, so smallest; one closes early, one opens late
+XHDL pd1 ENA VIN VIN sg13_hv_pmos w=0.5u l=0.5u             ; carries no current, so smallest; one closes early, one opens late
+XHE pe1 ENX VIN VIN sg13_hv_pmos w=0.5u l=0.5u              ; carries no current, so smallest; one closes early, one opens late
+XHEL pe1 ENA VIN VIN sg13_hv_pmos w=0.5u l=0.5u             ; carries no current, so smallest; one closes early, one opens late
+XHT pt1 ENX VIN VIN sg13_hv_pmos w=0.5u l=0.5u              ; carries no current, so smallest; one closes early, one opens late
+XHTL pt1 ENA VIN VIN sg13_hv_pmos w=0.5u l=0.5u             ; carries no current, so smallest; one closes early, one opens late
+XHF pf1 ENX VIN VIN sg13_hv_pmos w=0.5u l=0.5u              ; carries no current, so smallest; one closes early, one opens late
+XHFL pf1 ENA VIN VIN sg13_hv_pmos w=0.5u l=0.5u             ; carries no current, so smallest; one closes early, one opens late
+XHG ng1 ENXB GND GND sg13_hv_nmos w=0.5u l=0.5u             ; carries no current, so smallest; one closes early, one opens late
+XHGL ng1 ENB GND GND sg13_hv_nmos w=0.5u l=0.5u             ; carries no current, so smallest; one closes early, one opens late
+XHM me1 ENXB GND GND sg13_hv_nmos w=0.5u l=0.5u             ; carries no current, so smallest; one closes early, one opens late
+XHML me1 ENB GND GND sg13_hv_nmos w=0.5u l=0.5u             ; carries no current, so smallest; one closes early, one opens late
+XHN mt1 ENXB GND GND sg13_hv_nmos w=0.5u l=0.5u             ; carries no current, so smallest; one closes early, one opens late
+XHNL mt1 ENB GND GND sg13_hv_nmos w=0.5u l=0.5u             ; carries no current, so smallest; one closes early, one opens late
 
 * KEEPERS OF THE CUT TEST LINES
 * While disabled both ends of ITN and ITP are off, and the gate swings of PG
 * and NG kicked them 0.4 to 0.5 V beyond the rails. These hold them instead.
 * Paired as the holds above, for the same reason.
 XKN ITN ENX VIN VIN sg13_hv_pmos w=0.5u l=0.5u            ; ITN to VIN while disabled; carries no current, so small
-XKNL ITN ENA VIN VIN sg13_hv_pmos w=0.5u l=0.5u
+XKNL ITN ENA VIN VIN sg13_hv_pmos w=0.5u l=0.5u             ; carries no current, so smallest; one closes early, one opens late
 XKP ITP ENXB GND GND sg13_hv_nmos w=0.5u l=0.5u           ; ITP to GND while disabled; as small, same reason
-XKPL ITP ENB GND GND sg13_hv_nmos w=0.5u l=0.5u
+XKPL ITP ENB GND GND sg13_hv_nmos w=0.5u l=0.5u             ; carries no current, so smallest; one closes early, one opens late
 
 * IEP to VIN while disabled. Left floating it stayed near 3.0 V, so VCN in
 * ldo_ea held the NMOS buffer on, GATE sat 0.17 V below VIN and the pass

@@ -32,7 +32,7 @@ XCKOFF VIN OFF VIN VIN sg13_hv_pmos w=12u l=6u       ; same, for the other node
 * the latch and the switches that they drive far less. An RC of rppd was
 * slower still but cost the operating point its convergence.
 XCFL LOAD_ON GND cap_cmim w=20u l=20u                  ; about 600 fF
-XCFB BUF_ON GND cap_cmim w=20u l=20u
+XCFB BUF_ON GND cap_cmim w=20u l=20u                        ; as XCFL
 XSHIFTLOAD LOAD_ON LOAD_ONB LOAD_EN LOAD_DIS VIN VOUT GND ENA ENB ldo_test_shift
 XSHIFTBUF BUF_ON BUF_ONB BUF_EN BUF_DIS VIN VOUT GND ENA ENB ldo_test_shift
 
@@ -44,8 +44,8 @@ XTP ITN LOAD_CUT REF ITN sg13_hv_pmos w=10u l=0.5u     ; own well on ITN, so at 
 * load current rises by 1.7 mA at ss -40 C before it ramps down. The latch's
 * own high side rises through its weak PMOS in up to 1 us, so the cut comes
 * from the fast-falling side through an inverter.
-XPCUT LOAD_CUT LOAD_EN VIN VIN sg13_hv_pmos w=1u l=0.5u
-XNCUT LOAD_CUT LOAD_EN GND GND sg13_hv_nmos w=0.5u l=0.5u
+XPCUT LOAD_CUT LOAD_EN VIN VIN sg13_hv_pmos w=1u l=0.5u     ; inverter, logic speed only
+XNCUT LOAD_CUT LOAD_EN GND GND sg13_hv_nmos w=0.5u l=0.5u   ; inverter, logic speed only
 XNCR REF LOAD_ON CASR GND sg13_hv_nmos w=4u l=0.5u    ; cascode at VOUT while on, copies the load's drain voltage onto XNR
 XNR CASR REF GND GND sg13_hv_nmos w=4u l=1u            ; unit finger, 5 uA, Vgs 0.65 to 0.85 V over corners
 XNCH CASR LOAD_DIS GND GND sg13_hv_nmos w=1u l=0.5u    ; holds CASR while both devices above are off, on the latch, which rides out LOAD_ON's glitch as VOUT rises
@@ -62,7 +62,7 @@ XNHARD GATE ENB GND GND sg13_hv_nmos w=1u l=0.5u       ; hard off while disabled
 * accuracy sweep. The long device is a resistor of a few megohms with its gate
 * on VIN, which never moves, switched in only while the load is off. Gated by
 * LOAD_CUT itself, its gate kicked the load gate 0.14 V low.
-XNKS GATE LOAD_CUT NKEEP GND sg13_hv_nmos w=0.3u l=0.5u
+XNKS GATE LOAD_CUT NKEEP GND sg13_hv_nmos w=0.3u l=0.5u     ; switch in series with the keeper, smallest device
 XNKL NKEEP VIN GND GND sg13_hv_nmos w=0.3u l=100u      ; 0.2 to 0.6 uA from the gate at 0.65 V
 XNKC NKEEP NKEEP GND GND sg13_hv_nmos w=0.3u l=1u      ; clamp, since with VIN under a threshold the model drove the floating node to 6 V
 XCGATE GATE GND cparasitic c=20f
