@@ -19,7 +19,10 @@ VEN ens 0 dc 0.9 pwl(0 0.3 3u 0.3 3.01u 0.9)
 REN ens en 1k
 VTM0 tm0s 0 0.3
 RTM0 tm0s tm0 1k
-VTM1 tm1s 0 0.3
+* TM1 is low for the specification's row, which has the test block off, and
+* the own row on the test buffer sets tm1 to 0.9 V.
+.param tm1=0.3
+VTM1 tm1s 0 {tm1}
 RTM1 tm1s tm1 1k
 ILOAD vout 0 dc 0 pwl(0 0 10u 0 11u 0)
 
@@ -57,71 +60,68 @@ VIF vfbd 0 dc 0 portnum 4 z0 1e12
 
 .control
 set loads = ( 0 10u 100u 1m 3m )
-foreach mode 0.3 0.9
-  alter vtm1 dc = $mode
-  foreach load $loads
-    alter iload dc = $load
-    alter @iload[pwl] = [ 0 0 10u 0 11u $load ]
-    run
+foreach load $loads
+  alter iload dc = $load
+  alter @iload[pwl] = [ 0 0 10u 0 11u $load ]
+  run
 
-    * OPERATING POINT CHECK
-    let supply = op1.v(vin)
-    let enable = op1.v(ena)
-    let output = op1.v(vout)
-    if enable < 0.9*supply or output < 1.14 or output > 1.26
-      echo "Error: operating point at TM1 $mode V and $load A is not regulating: ENA $&enable V, VOUT $&output V"
-    end
-
-    * GATE
-    * With the series port driven and the shunt port open, i(VPG) = -1/z11 and
-    * v(GATE) = z21/z11; with the series port shorted and 1 A into the shunt
-    * port, i(VPG) = z12/z11 and v(GATE) = z22 - z21*z12/z11. Tian's
-    * 2*(i1*v2 - v1*i2) + v1 + i2 is then (z21 + z12 - 2*z22)/z11. The VFB
-    * probe stays shorted (port 3) and open (port 4).
-    setplot sp1
-    let z11 = Z_1_1 - Z_1_3*Z_3_1/Z_3_3
-    let z12 = Z_1_2 - Z_1_3*Z_3_2/Z_3_3
-    let z21 = Z_2_1 - Z_2_3*Z_3_1/Z_3_3
-    let z22 = Z_2_2 - Z_2_3*Z_3_2/Z_3_3
-    let tl = -1/(1-z11/(z21+z12-2*z22))
-    let mag = db(tl)
-    let ph = 180/pi*cph(tl)
-    meas ac ugf when mag=0
-    meas ac phu find ph at=ugf
-    let lag = phu - ph[0]
-    while lag > 0
-      let lag = lag - 360
-    end
-    while lag <= -360
-      let lag = lag + 360
-    end
-    let pm = 180 + lag
-    let fu = ugf / 1e6
-    echo "pm_deg = $&pm"
-    echo "ugf_mhz = $&fu"
-
-    * VFB
-    * The GATE probe stays shorted (port 1) and open (port 2).
-    let z33 = Z_3_3 - Z_3_1*Z_1_3/Z_1_1
-    let z34 = Z_3_4 - Z_3_1*Z_1_4/Z_1_1
-    let z43 = Z_4_3 - Z_4_1*Z_1_3/Z_1_1
-    let z44 = Z_4_4 - Z_4_1*Z_1_4/Z_1_1
-    let tl = -1/(1-z33/(z43+z34-2*z44))
-    let mag = db(tl)
-    let ph = 180/pi*cph(tl)
-    meas ac ugf when mag=0
-    meas ac phu find ph at=ugf
-    let lag = phu - ph[0]
-    while lag > 0
-      let lag = lag - 360
-    end
-    while lag <= -360
-      let lag = lag + 360
-    end
-    let pm = 180 + lag
-    echo "pm_vfb_deg = $&pm"
-    destroy all
+  * OPERATING POINT CHECK
+  let supply = op1.v(vin)
+  let enable = op1.v(ena)
+  let output = op1.v(vout)
+  if enable < 0.9*supply or output < 1.14 or output > 1.26
+    echo "Error: operating point at $load A is not regulating: ENA $&enable V, VOUT $&output V"
   end
+
+  * GATE
+  * With the series port driven and the shunt port open, i(VPG) = -1/z11 and
+  * v(GATE) = z21/z11; with the series port shorted and 1 A into the shunt
+  * port, i(VPG) = z12/z11 and v(GATE) = z22 - z21*z12/z11. Tian's
+  * 2*(i1*v2 - v1*i2) + v1 + i2 is then (z21 + z12 - 2*z22)/z11. The VFB
+  * probe stays shorted (port 3) and open (port 4).
+  setplot sp1
+  let z11 = Z_1_1 - Z_1_3*Z_3_1/Z_3_3
+  let z12 = Z_1_2 - Z_1_3*Z_3_2/Z_3_3
+  let z21 = Z_2_1 - Z_2_3*Z_3_1/Z_3_3
+  let z22 = Z_2_2 - Z_2_3*Z_3_2/Z_3_3
+  let tl = -1/(1-z11/(z21+z12-2*z22))
+  let mag = db(tl)
+  let ph = 180/pi*cph(tl)
+  meas ac ugf when mag=0
+  meas ac phu find ph at=ugf
+  let lag = phu - ph[0]
+  while lag > 0
+    let lag = lag - 360
+  end
+  while lag <= -360
+    let lag = lag + 360
+  end
+  let pm = 180 + lag
+  let fu = ugf / 1e6
+  echo "pm_deg = $&pm"
+  echo "ugf_mhz = $&fu"
+
+  * VFB
+  * The GATE probe stays shorted (port 1) and open (port 2).
+  let z33 = Z_3_3 - Z_3_1*Z_1_3/Z_1_1
+  let z34 = Z_3_4 - Z_3_1*Z_1_4/Z_1_1
+  let z43 = Z_4_3 - Z_4_1*Z_1_3/Z_1_1
+  let z44 = Z_4_4 - Z_4_1*Z_1_4/Z_1_1
+  let tl = -1/(1-z33/(z43+z34-2*z44))
+  let mag = db(tl)
+  let ph = 180/pi*cph(tl)
+  meas ac ugf when mag=0
+  meas ac phu find ph at=ugf
+  let lag = phu - ph[0]
+  while lag > 0
+    let lag = lag - 360
+  end
+  while lag <= -360
+    let lag = lag + 360
+  end
+  let pm = 180 + lag
+  echo "pm_vfb_deg = $&pm"
+  destroy all
 end
 .endc
 .end

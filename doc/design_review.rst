@@ -148,11 +148,15 @@ Findings of the plan
      - The buffer's input on VFB eats the phase-margin allowance.
      - low
      - The stability bench runs the whole regulator with ldo_test attached,
-       with TM = 00 and TM = 10.
-     - ``stability`` at every corner, both test modes.
-     - Both modes are part of the phase margin row of the CI run, which
-       gives at least 50.7 degrees on the extracted core (ff_hot, 1.6 V,
-       sample 3).
+       with TM = 00 for the specification's row and TM = 10 for the own row
+       ``phase_margin_buffer_on``.
+     - ``stability`` at every corner: TM = 00 with 10 mismatch samples,
+       TM = 10 without mismatch, both at VIN 1.6 and 3.6 V.
+     - In the CI run at commit a1fc222 both modes were in the phase margin
+       row, at least 50.7 degrees on the extracted core (ff_hot, 1.6 V,
+       sample 3). With TM = 10 in its own row, ``signoff sim ...
+       stability --corner tt,ss_cold,ff_hot --samples 0`` gave at least
+       53.2 degrees (tt, 1.6 V).
    * - 12
      - Regulation budgeted on loop gain.
      - low
@@ -340,7 +344,11 @@ D3 tracks (R3).
        0`` on the schematic core, before and after.
      - 200 s before, 28 s after (commit fcebf7d, schematic core). On the
        extracted core with merged fingers a run takes 44 s at ss_cold.
-       The phase margins moved by at most 0.0013 degree.
+       The phase margins moved by at most 0.0013 degree. Later the TM = 10
+       case left the mismatch run for a row of its own without samples,
+       which halved the bench and the rerun by the planted compensation
+       fault (five power-up transients a run in place of ten, 43 s to
+       about 21 s at tt).
 
 EA gain from VFB to GATE
 ~~~~~~~~~~~~~~~~~~~~~~~~
