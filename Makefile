@@ -5,7 +5,7 @@ CORE := signoff/ldo_core.toml
 REVIEW := design/review.toml
 BUILD := build/generated
 
-.PHONY: all deps tools generated layout extract plot sim check test signoff pending review crossings clean
+.PHONY: all deps tools generated layout extract plot plots sim check test signoff pending review crossings clean
 
 all: sim
 
@@ -39,6 +39,10 @@ extract: layout
 
 plot: layout
 	$(PYTHON) layout/plot.py doc/ldo_core.png
+
+# Datasheet plots from mismatch-free runs at the three corners
+plots: deps tools extract
+	$(PYTHON) doc/plots.py
 
 sim: deps tools
 	$(SIGNOFF) sim $(CONFIG) function --corner tt

@@ -28,6 +28,7 @@ ILOAD vout 0 pwl(0 0 5u 0 6u 0.1m 30u 0.1m 31u 3m 40u 3m 41u 0.1m)
 .save v(vout) v(xdut.gate)
 .control
 tran 10n 50u uic
+write loadstep.raw
 meas tran vout_light avg v(vout) from=29u to=30u
 meas tran vout_min min v(vout) from=30u to=40u
 meas tran vout_heavy avg v(vout) from=39u to=40u

@@ -48,6 +48,7 @@ if enable < 0.9*supply or output < 1.14 or output > 1.26
 end
 
 setplot noise1
+write psrr.raw inoise_spectrum onoise_spectrum
 let rej = db(inoise_spectrum) - db(onoise_spectrum)
 
 * The sweep holds 10 kHz and 1 MHz exactly, and meas does not read noise plots

@@ -23,11 +23,12 @@ XDUT vin 0 vout vref ibias en tm1 tm0 atest ldo_top
 RATEST atest 0 10k
 CATEST atest 0 100p
 
-.save v(vout) v(ibias) v(xdut.ena) v(xdut.gate)
+.save v(vout) v(en) v(ibias) v(xdut.ena) v(xdut.gate)
 .control
 
 * ENABLE AFTER POWER-UP
 tran 10n 40u uic
+write startup.raw
 meas tran vout_final find v(vout) at=40u
 meas tran vout_before max v(vout) from=5u to=10u
 meas tran peak max v(vout) from=10u to=40u
