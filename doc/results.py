@@ -89,6 +89,16 @@ def outside(row, value):
     return (low is not None and value < low) or (high is not None and value > high)
 
 
+def row_state(row, found, status, open_rows):
+    name = row["name"]
+    state = {"pass": "met", "fail": "missed"}.get(status.get(name), "not run")
+    if row.get("stretch") and found:
+        state = "missed (stretch)" if any(outside(row, entry[0]) for entry in found) else "met (stretch)"
+    if name in open_rows and state != "met":
+        state = "open, pending"
+    return state
+
+
 def table(config, folder, source, pending="signoff/pending"):
     rows = load_rows(config)
     values = load_values(os.path.join(folder, "spec", "values.csv"))
@@ -99,11 +109,7 @@ def table(config, folder, source, pending="signoff/pending"):
     for row in rows:
         name = row["name"]
         found = values.get(name, [])
-        state = {"pass": "met", "fail": "missed"}.get(status.get(name), "not run")
-        if row.get("stretch") and found:
-            state = "missed (stretch)" if any(outside(row, entry[0]) for entry in found) else "met (stretch)"
-        if name in open_rows and state != "met":
-            state = "open, pending"
+        state = row_state(row, found, status, open_rows)
         cells = [row.get("about", name), limit_text(row), row.get("unit", "")]
         if found:
             lowest = min(found, key=lambda entry: entry[0])
