@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Datasheet table of a sign-off run: minimum, typical and maximum of every row, and where each comes from."""
 import argparse
 import os
 import re

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Supply current in each state of the function testbench, from the function.raw of a sign-off run."""
 import os
 import sys
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Datasheet plots from mismatch-free sign-off runs at tt, ss_cold and ff_hot."""
 import argparse
 import math
 import os

@@ -1,0 +1,233 @@
+# greenrail LDO datasheet (draft)
+
+greenrail is a capless low-dropout regulator, hard IP on IHP SG13G2. It
+supplies a 1.2 V rail within 2% to the pixel column readout of an image
+sensor, from a raw input of 1.6 to 3.6 V, at 0 to 3 mA, over -40 to 125 C.
+The only output capacitor is 100 pF of cap_cmim inside the block, so no
+external capacitor is needed. The loop is stabilised by hybrid-cascode
+compensation: the NMOS and PMOS cascodes of the error amplifier's push-pull
+output branch act as current buffers, and each carries part of the
+compensation capacitance from VOUT into the pass gate ("Low-Dropout
+Regulators: Hybrid-Cascode Compensation to Improve Stability in Nano-Scale
+CMOS Technologies", Section II).
+
+This draft describes the circuit as it stands. The error amplifier and
+compensation core (`ldo_core`) is drawn and every figure below simulates its
+extracted netlist. The bias, pass device, divider, output capacitor, test
+block and control logic are simulated from their schematics with estimated
+wire loads. The Verilog-A model and the routed control logic do not exist
+yet, so their rows are open.
+
+## Block diagram
+
+```
+ VIN ──┬──────────────┬───────────────────────┐
+       │              │                       │
+ IBIAS ─► ldo_bias ───► ldo_core ── GATE ──► ldo_pass ──┬──────────────► VOUT
+ EN ───►  (bias,      │ (ldo_ea, ldo_hcc)               │
+           receiver)  │   ▲  ▲ CC1, CC2 from VOUT ──────┤
+ VREF ─(10 kohm)──────┘   │  └── VFB ── ldo_divider ────┤
+                          │                             ├── ldo_cout (100 pF)
+ TM1, TM0, EN ─► ldo_ctrl (on VOUT) ─► ldo_test ────────┘──► ATEST
+```
+
+The pass device is an sg13_hv PMOS of 480 um / 0.45 um. The divider of six
+5 kohm rppd units sets VFB to VOUT / 1.2 and is the only load at 0 mA. The
+control logic (kit AND cells) is supplied from VOUT, and every test switch
+is held off in the VIN domain until the regulator is enabled.
+
+## Pins
+
+| Pin | Kind | Level | Function |
+|---|---|---|---|
+| VIN | supply | 1.6 to 3.6 V | raw input, every device on it is sg13_hv |
+| GND | ground | 0 V | |
+| VOUT | output | 1.2 V | regulated rail, 0 to 3 mA, 100 pF inside |
+| VREF | analog input | 1.0 V | reference, from a 10 kohm source |
+| IBIAS | analog input | 5 uA | bias current into the pin |
+| EN | digital input | 1.2 V CMOS | high enables |
+| TM1, TM0 | digital input | 1.2 V CMOS | test mode (see Test modes) |
+| ATEST | analog output | | VFB through the unity-gain buffer, high impedance when the buffer is off |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Input voltage VIN | 1.6 | 3.3 | 3.6 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Load current | 0 | | 3 | mA |
+| External output capacitance | | none | | |
+| VREF, through 10 kohm | | 1.0 | | V |
+| IBIAS, into the pin | | 5 | | uA |
+| EN, TM1, TM0 high | 0.9 | | | V |
+| EN, TM1, TM0 low | | | 0.3 | V |
+| ATEST load (as characterised) | | 10 kohm and 100 pF to GND | | |
+
+The EN and TM levels hold at any VIN. Every figure below is taken at three
+corners:
+
+| Corner | Process | VIN | Temperature | Resistors, capacitors, HBT |
+|---|---|---|---|---|
+| tt | tt | 3.3 V | 27 C | typical |
+| ss_cold | ss | 1.6 V | -40 C | wcs |
+| ff_hot | ff | 3.6 V | 125 C | bcs |
+
+A row may set VIN itself (its Min at and Max at columns name the supply).
+
+## Electrical characteristics
+
+Min and Max are taken over every corner, supply and mismatch sample of a
+row. For a row judged at 3 sigma they are the mean -3 and +3 sigma of each
+corner. Typ is the tt corner's nominal value where the run has one, and
+otherwise the mean of its tt samples, as the Typ is column says. The model,
+logic and flow rows are open in this run and will be filled once those parts
+exist. The table is made by `python3 doc/datasheet_table.py CONFIG
+RUN_FOLDER COMMIT` from the run's `spec/values.csv` and `report.json`.
+
+| Parameter | Limit | Unit | Min | Min at | Typ | Typ is | Max | Max at | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Output within 1.2 V +2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.05 | ss_cold, 3sigma of 30 samples | 0.05933 | tt mean of 30 samples | 1.293 | ff_hot, 3sigma of 30 samples | met |
+| Output within 1.2 V -2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.295 | ss_cold, 3sigma of 30 samples | -0.2246 | tt mean of 30 samples | 0.8282 | ff_hot, 3sigma of 30 samples | met |
+| Phase margin from 0 mA (divider only) to 3 mA, extracted core | at least 45 | deg | 50.74 | ff_hot vdd=1.6 sample 3 | 62.22 | tt mean of 20 samples (200 values) at vdd=1.6 and vdd=3.6 | 73.66 | ff_hot vdd=1.6 sample 6 | met |
+| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core | 0 to 150 | mV | 22.14 | ss_cold vdd=3.6 sample 3 | 27.79 | tt mean of 20 samples at vdd=1.6 and vdd=3.6 | 38.88 | ff_hot vdd=1.6 sample 9 | met |
+| PSRR at 10 kHz and 3 mA, VIN 1.8 to 3.6 V | at least 40 | dB | 47.12 | ff_hot vdd=3.6 sample 2 | 50.1 | tt mean of 20 samples at vdd=1.8 and vdd=3.6 | 51.14 | tt vdd=1.8 sample 3 | met |
+| PSRR at 1 MHz and 3 mA, VIN 1.8 to 3.6 V (stretch) | at least 20 | dB | 12.36 | ff_hot vdd=1.8 sample 2 | 13.46 | tt mean of 20 samples at vdd=1.8 and vdd=3.6 | 13.93 | tt vdd=3.6 sample 6 | missed (stretch) |
+| Output within 2% of final from 20 us after enable, 0 mA, VIN 3.6 V | 0 to 2 | % | 3.616e-06 | ss_cold vdd=3.6 sample 1 | 2.483e-05 | tt mean of 10 samples at vdd=3.6 | 4.649e-05 | ff_hot vdd=3.6 sample 3 | met |
+| Output never above 1.32 V after enable, 0 mA, VIN 3.6 V | 0 to 1.32 | V | 1.22 | ff_hot vdd=3.6 sample 8 | 1.243 | tt mean of 10 samples at vdd=3.6 | 1.262 | ff_hot vdd=3.6 sample 4 | met |
+| Test-pin readout within 8 mV of the feedback node into 10 kohm and 100 pF, mismatch 3 sigma | -8 to 8 | mV | -2.754 | ff_hot vdd=1.6, 3sigma of 30 samples | 0.0678 | tt mean of 30 samples at vdd=1.6 and vdd=3.6 | 2.888 | ff_hot vdd=3.6, 3sigma of 30 samples | met |
+| Quiescent current at typical, divider included, VIN 1.6 to 3.6 V | 0 to 120 | uA | 96.17 | tt vdd=1.6 sample 2 | 100.4 | tt mean of 20 samples at vdd=1.6 and vdd=3.6 | 104.2 | tt vdd=3.6 sample 6 | met |
+| Whole IP with its logic regulates through enable and every test mode, typical | 0 to 2 | % | 0.1283 | tt | 0.1283 | tt nominal | 0.1283 | tt | met |
+| Whole IP with its logic regulates through enable and every test mode | 0 to 2 | % | 0.1283 | tt | 0.1283 | tt nominal | 0.3313 | ff_hot | met |
+| On-chip test load of 3 mA, 10% | 2.7 to 3.3 | mA | 2.986 | ss_cold | 3.036 | tt nominal | 3.051 | ff_hot | met |
+| Phase margin of the test buffer into 10 kohm and 100 pF | at least 45 | deg | 65.81 | ff_hot vdd=3.6 | 68.74 | tt nominal, mean at vdd=1.6 and vdd=3.6 | 72.03 | ss_cold vdd=3.6 | met |
+| Verilog-A model against transistors on load-step undershoot | 0 to 15 | % |  |  |  |  |  |  | open, pending |
+| Self-checking and reset bench of the control logic, failures | 0 to 0 |  |  |  |  |  |  |  | open, pending |
+| Worst slack of the routed control logic at slow and fast corners, 5% derate | at least 0 | ns |  |  |  |  |  |  | open, pending |
+| Routing and DRC violations of the routed control logic | 0 to 0 |  |  |  |  |  |  |  | open, pending |
+| Output below 0.1 V with VIN up and EN at 0.3 V | at most 0.1 | V | 0.01537 | ff_hot vdd=3.6 | 0.01604 | tt nominal at vdd=3.6 | 0.01758 | ss_cold vdd=3.6 | met |
+| Output below 0.1 V while IBIAS has not arrived, EN high | at most 0.1 | V | 0.01537 | ff_hot vdd=3.6 | 0.01604 | tt nominal at vdd=3.6 | 0.01758 | ss_cold vdd=3.6 | met |
+| Output below 0.1 V while IBIAS has not arrived, EN low | at most 0.1 | V | 0.01537 | ff_hot vdd=3.6 | 0.01604 | tt nominal at vdd=3.6 | 0.01758 | ss_cold vdd=3.6 | met |
+| Output never above 1.32 V when IBIAS arrives 10 us after VIN, EN high | at most 1.32 | V | 1.229 | ff_hot vdd=3.6 | 1.243 | tt nominal at vdd=3.6 | 1.246 | ss_cold vdd=3.6 | met |
+| Output below 0.1 V after 20 us with EN at 0.3 V | at most 0.1 | V | 0.003387 | ff_hot | 0.004463 | tt nominal | 0.01016 | ss_cold | met |
+| Output never above 1.32 V within 10 us of any TM edge, whole IP with its logic | at most 1.32 | V | 1.218 | ss_cold | 1.251 | tt nominal | 1.264 | ff_hot | met |
+| Largest spread of node voltages through the function run, a bound on every device's VDS, VGS and VGD | at most 3.6 | V | 1.694 | ss_cold | 3.32 | tt nominal | 3.621 | ff_hot | open, pending |
+
+From `signoff/ldo.toml`, run folder `build/signoff/ldo`, commit a1fc222 (extracted core, the other blocks from their schematics).
+
+The device voltage row is open because of the 3.6 V exposure described
+below. The 1 MHz PSRR row is a stretch row of the specification and gates
+nothing.
+
+## Typical performance
+
+The plots are made by `make plots` (`doc/plots.py`) from `signoff sim` runs
+at tt, ss_cold and ff_hot without mismatch, on the extracted core. Each plot
+names its commands and the commit at its foot. The plots below come from
+commit 2209eb4. Its circuit is that of the table's run (a1fc222), whose
+netlists differ from it in comments only, and its benches differ only by
+writing their waveforms.
+
+![Phase margin against load current](pm_load.png)
+
+Phase margin with the loop opened at GATE and the test block off
+(`signoff sim signoff/ldo.toml stability --corner tt,ss_cold,ff_hot
+--samples 0`, at each corner's VIN). The margin is lowest at 0 mA, where the
+divider alone sets the current of the pass device (51.8 degrees at ff_hot),
+and the unity-gain frequency rises from about 3 MHz at 0 mA to about 30 MHz
+at 3 mA.
+
+![Load step](loadstep.png)
+
+VOUT through the 0.1 to 3 mA step and back with 1 us edges (`signoff sim
+signoff/ldo.toml loadstep --corner tt,ss_cold,ff_hot --samples 0`). The
+undershoot is 23 to 37 mV and the overshoot on the return 27 to 42 mV,
+largest at ff_hot.
+
+![PSRR](psrr.png)
+
+PSRR from VIN to VOUT at 3 mA, at each corner's VIN and at 1.8 V (`signoff
+sim signoff/ldo.toml psrr --corner tt,ss_cold,ff_hot --samples 0`, and the
+same with `--at vdd=1.8`). The bench takes the transfer from a noise
+analysis with VIN as its input. PSRR at 10 kHz is 47.6 to 51.3 dB and at
+1 MHz 12.6 to 13.7 dB.
+
+![Start-up](startup.png)
+
+VOUT and EN from enable at 0 mA and VIN 3.6 V (`signoff sim
+signoff/ldo.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at
+vdd=3.6`). VOUT leaves 0.1 V 5.5 to 6.3 us after the EN edge and reaches
+1.176 V (2% below 1.2 V) 0.6 us later. It peaks at 1.229 to 1.246 V, and from 20 us after
+enable it stays within 0.00004% of its final value.
+
+![Test-pin readout](readout.png)
+
+ATEST - VFB with TM = 10 into 10 kohm and 100 pF, as the readout bench sees
+it at its operating point (`signoff sim signoff/ldo.toml readout --corner
+tt,ss_cold,ff_hot --samples 0 --at vdd=1.6,2,2.4,2.8,3.3,3.6`). Without
+mismatch the error is 22 to 39 uV. The readout row of the table, with
+mismatch, spans -2.75 to 2.89 mV at 3 sigma.
+
+## Test modes
+
+| TM1 TM0 | Mode |
+|---|---|
+| 00 | normal, test block off |
+| 01 | 3 mA on-chip load from VOUT to GND |
+| 10 | VFB through the unity-gain buffer to ATEST, into 10 kohm and 100 pF |
+| 11 | both |
+
+The test load ramps on through an RC and off on a near-constant current,
+because a step at logic speed would drop VOUT by volts before the loop
+reacts.
+Supply current drawn from VIN in each state of the function testbench
+(EN, then TM 01, 10, 11 and 00, then EN low), with the divider included and
+IBIAS excluded:
+
+| State | Window (us) | tt, VIN 3.3 V | ss_cold, VIN 1.6 V | ff_hot, VIN 3.6 V |
+|---|---|---|---|---|
+| EN low, before the first enable | 7 to 10 | 1.803 uA | 1.09 uA | 2.069 uA |
+| TM 00, enabled | 25 to 30 | 101.1 uA | 94.57 uA | 108.7 uA |
+| TM 01, 3 mA test load | 37 to 40 | 3.137 mA | 3.08 mA | 3.159 mA |
+| TM 10, buffer to ATEST | 50 to 55 | 224.4 uA | 216.5 uA | 236.5 uA |
+| TM 11, both | 63 to 68 | 3.261 mA | 3.204 mA | 3.287 mA |
+| EN low, 15 to 20 us after disable | 95 to 100 | 1.631 uA | 1.094 uA | 1.854 uA |
+
+From `python3 doc/mode_currents.py RUN_FOLDER` on the `function.raw` of each
+corner of the same run as the table (`signoff run signoff/ldo.toml`, commit
+a1fc222). The test load itself is the step from TM 00 to TM 01 (3.036,
+2.986 and 3.051 mA), which the table's test load row reports. With TM = 10
+about 100 uA of the increase flows into the 10 kohm at ATEST (VFB is
+1.0 V), and the rest, 22 to 28 uA, biases the buffer. The quiescent row
+of the table (TM = 00, 96 to 104 uA at tt over mismatch) comes from the
+quiescent testbench.
+
+## Device voltages at VIN 3.6 V
+
+Every device on VIN is sg13_hv. The kit's models name 3.3 V as the
+maximum drain-source voltage of these devices. At VIN 3.6 V a device can see
+up to VIN, which is 9% above that maximum. The function testbench bounds
+every device's VDS, VGS and VGD by the largest spread of node voltages
+through its run, and that bound is 3.621 V at ff_hot (device voltage row).
+It exceeds VIN by 21 mV, because kicks of 10 to 21 mV past a rail are left
+at the test load's gate, the level shifters' latch nodes and ENXB. Operation at VIN above 3.3 V therefore relies on the
+devices tolerating 3.6 V plus these kicks, which the kit's models do not
+cover.
+
+## Not characterised
+
+- Output noise. The PSRR testbench runs a noise analysis only for its
+  transfer from VIN.
+- Start-up into a load.
+- Supply transients (steps or ramps on VIN while the regulator regulates).
+- Load steps other than 0.1 to 3 mA with 1 us edges, loads above 3 mA and a
+  short circuit at VOUT.
+- External capacitance on VOUT, and ATEST loads other than 10 kohm and
+  100 pF.
+- Dropout below VIN 1.6 V, and the EN and TM thresholds between 0.3 and
+  0.9 V.
+- Layout parasitics of the blocks not drawn (bias, pass device, divider,
+  output capacitor, test block, control logic), which carry estimated wire
+  loads only.
+- The Verilog-A model and the routed control logic, which are not built.
+- The plots are without mismatch. Mismatch enters only the table's rows that
+  ask for samples.
