@@ -23,8 +23,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 OUT = "build/plots"
 
-# The stability bench's two foreach loops, outer then inner
-MODES = (0.3, 0.9)
+# The stability bench's load loop, run with the test block off at the row's supplies
+STABILITY_VIN = (1.6, 3.6)
 LOADS = (0.0, 10e-6, 100e-6, 1e-3, 3e-3)
 LOAD_LABELS = ("0", "10 uA", "100 uA", "1 mA", "3 mA")
 
@@ -73,12 +73,11 @@ def one_figure(text, name):
 
 
 def load_margins(text):
-    """Phase margins at LOADS with the test block off (TM1 at 0.3 V)."""
+    """Phase margins at LOADS, in the order of the bench's loop."""
     margins = figures(text, "pm_deg")
-    if len(margins) != len(MODES) * len(LOADS):
-        raise PlotError(f"{len(margins)} pm_deg lines, the loops give {len(MODES) * len(LOADS)}")
-    start = MODES.index(0.3) * len(LOADS)
-    return margins[start:start + len(LOADS)]
+    if len(margins) != len(LOADS):
+        raise PlotError(f"{len(margins)} pm_deg lines, the loop gives {len(LOADS)}")
+    return margins
 
 
 def pwl_source(deck, name):
@@ -141,8 +140,10 @@ def revision():
     return head.stdout.strip() + (" with local changes" if changed.returncode else "")
 
 
-def command(bench, out, at=None):
+def command(bench, out, at=None, extra=None):
     words = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "--samples", "0", "-j", "2", "--out", out]
+    if extra:
+        words += ["--at", extra]
     if at:
         words += ["--at", at]
     return words
@@ -200,7 +201,7 @@ def runs(out, bench, supplies=None):
         folder = os.path.join(ROOT, out, "spec", bench)
         swept = {}
         for name in sorted(os.listdir(folder)):
-            if name.startswith(f"{corner}_vdd_"):
+            if name.startswith(f"{corner}_vdd_") or name.startswith(f"{corner}_tm1_0.3_vdd_"):
                 run = Run(os.path.join(folder, name))
                 swept[round(run.vin, 6)] = run
         for vin in supplies:
@@ -251,8 +252,11 @@ def plot_margins(found, commands, stamp):
     fig, axis = figure()
     positions = np.arange(len(LOADS))
     for corner in CORNERS:
-        run = found[corner, None]
-        axis.plot(positions, load_margins(run.log), "o-", color=COLOURS[corner], label=label(corner, run))
+        for vin, style in zip(STABILITY_VIN, ("o-", "s--")):
+            run = found[corner, vin]
+            if not re.search(r"^\.param tm1=0\.3\s*$", run.deck, re.MULTILINE):
+                raise PlotError(f"{run.folder} has the test buffer on")
+            axis.plot(positions, load_margins(run.log), style, color=COLOURS[corner], label=label(corner, run))
     axis.axhline(45, color="0.5", linestyle=":", label="specification minimum")
     axis.set_xticks(positions, LOAD_LABELS)
     axis.set_xlabel("load current (the divider alone at 0)")
@@ -370,7 +374,7 @@ def main(argv):
             handle.write(stamp + "\n")
 
     jobs = [
-        ("stability", "stability", None),
+        ("stability", "stability", STABILITY_VIN),
         ("loadstep", "loadstep", None),
         ("psrr", "psrr", None),
         ("psrr", f"psrr_{PSRR_EXTRA_VIN:g}", (PSRR_EXTRA_VIN,)),
@@ -381,15 +385,11 @@ def main(argv):
     for bench, name, supplies in jobs:
         out = f"{OUT}/{name}"
         at = None if supplies is None else "vdd=" + ",".join(f"{vin:g}" for vin in supplies)
-        words = command(bench, out, at)
+        words = command(bench, out, at, "tm1=0.3" if bench == "stability" else None)
         if not options.no_sim:
             simulate(words)
         found.setdefault(bench, {}).update(runs(out, bench, supplies))
         commands.setdefault(bench, []).append(words)
-
-    for (corner, vin), run in found["stability"].items():
-        if abs(run.vin - corners[corner]["vdd"]) > 1e-9:
-            raise PlotError(f"{run.folder} ran at {run.vin} V, not at the corner's VIN")
 
     plot_margins(found["stability"], commands["stability"], stamp)
     plot_loadstep(found["loadstep"], commands["loadstep"], stamp)

@@ -8,7 +8,7 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "doc"))
 import plots  # noqa: E402
 
-MARGINS = [61.5, 70.25, 66.0, 59.0, 52.5, 48.0, 55.0, 57.5, 56.0, 50.0]
+MARGINS = [61.5, 70.25, 66.0, 59.0, 52.5]
 
 
 def stability_log(values):
@@ -18,11 +18,12 @@ def stability_log(values):
     return "\n".join(lines) + "\n"
 
 
-def test_margins_are_the_first_loop_in_order():
-    assert plots.load_margins(stability_log(MARGINS)) == MARGINS[:5]
+def test_margins_in_the_order_of_the_loop():
+    assert plots.load_margins(stability_log(MARGINS)) == MARGINS
+    assert plots.load_margins(stability_log(MARGINS[::-1])) == MARGINS[::-1]
 
 
-@pytest.mark.parametrize("values", [MARGINS[:9], MARGINS + [60.0]])
+@pytest.mark.parametrize("values", [MARGINS[:4], MARGINS + [60.0]])
 def test_wrong_count_of_margins_fails(values):
     with pytest.raises(plots.PlotError):
         plots.load_margins(stability_log(values))
