@@ -14,7 +14,7 @@ deps:
 
 # Every tool the flow needs must be on the machine, since a missing one must stop the run
 tools:
-	@for tool in ngspice $(SIGNOFF) $(PYTHON); do \
+	@for tool in ngspice openvaf $(SIGNOFF) $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
 
