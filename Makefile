@@ -4,6 +4,7 @@ CONFIG := signoff/ldo.toml
 CORE := signoff/ldo_core.toml
 REVIEW := design/review.toml
 BUILD := build/generated
+ROUTED := build/flow/results/ihp-sg13g2/ldo_ctrl/base
 
 .PHONY: all deps tools generated layout extract plot sim check test signoff pending review crossings clean
 
@@ -14,9 +15,10 @@ deps:
 
 # Every tool the flow needs must be on the machine, since a missing one must stop the run
 tools:
-	@for tool in ngspice $(SIGNOFF) $(PYTHON); do \
+	@for tool in ngspice $(SIGNOFF) $(PYTHON) iverilog vvp yosys openroad; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing OpenROAD flow: FLOW_HOME=$(FLOW_HOME)"; exit 1; }
 
 # GENERATED FILES
 # The committed tables and netlists must be what their scripts make now.
@@ -26,6 +28,9 @@ generated: deps tools
 	cmp $(BUILD)/ldo_cout.sp ip/ldo_cout.sp
 	$(PYTHON) design/gmid.py --out $(BUILD)
 	for table in design/gmid_*.csv; do cmp $$table $(BUILD)/$$(basename $$table) || exit 1; done
+	$(PYTHON) flow/run.py --work build/flow
+	$(PYTHON) flow/to_spice.py $(ROUTED)/6_final.v $(ROUTED)/6_final.spef --out $(BUILD)/ldo_ctrl.sp
+	cmp $(BUILD)/ldo_ctrl.sp ip/ldo_ctrl.sp
 
 # DRAWN CORE
 layout: deps
