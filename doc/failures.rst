@@ -344,3 +344,55 @@ Layout
 - **V2.b on the VIN and GND straps.** The three rows of Via2 that join each
   strap to its bus were 0.4 um apart, which leaves 0.21 um between vias
   against 0.22 um. Fix: rows 0.5 um apart.
+
+Model
+-----
+
+- **The core's operating point with its bias block went to the disabled
+  state.** Newton, gmin and source stepping all failed, and ngspice's
+  transient fallback, which starts with VIN already at its full value,
+  settled with ENA at 0 V. Fix: the model bench powers the core up from zero
+  in a transient and puts a ``.nodeset`` of every node at its last point,
+  from which Newton converges at once.
+- **DC sweeps of GATE near GND took 45 s.** With INN 0.3 V low every point
+  fell back to the transient operating point. Fix: the GATE sweeps are slow
+  ramps inside the power-up transient.
+- **A negative drain-to-VIN capacitance of the pass device.** Its
+  gate-to-drain capacitance reads 0.21 to 0.23 pF from the drain current
+  with GATE driven but 0.08 pF from the gate current with VOUT driven. Fix:
+  ``cgd`` comes from the gate current, which is the coupling that GATE's own
+  equation sees, and ``cdb`` is VOUT's capacitance less ``cgd``.
+- **Rail currents of the output branch read at GATE = 0 came out 25 and
+  17 uA against 18.5 and 14.4 uA at the operating point.** The NMOS buffer
+  conducts backwards below about 50 mV. Fix: the branch current and both
+  knees are fitted between 0.05 V and mid-rail.
+- **The output capacitance was 3% low.** ldo_test and ldo_ctrl add 2.0 pF
+  to the 100.1 pF of ldo_cout at tt. Fix: ``cout`` is measured with both
+  attached.
+- **The first two planted model faults moved the figure too little.**
+  Exchanging CC1 and CC2 in the extraction changed nothing, because the
+  buffers' gm is measured through the same capacitors, and the pass device
+  swept with its drain at ground still had its VSD sweeps to pin the law.
+  The kept fault reads GATE's capacitance with the frequency in hertz, 2 pi
+  times too large.
+
+Control logic
+-------------
+
+- **The flow's power grid stopped with PDN-0185.** The platform's TopMetal1
+  and TopMetal2 stripe pairs need a core of at least 53.6 um each way, and a
+  core sized by utilisation (9 um) failed. Fix: a 60 x 60 um core in a
+  95 x 95 um die.
+- **The Icarus testbench failed all 152 checks on correct RTL.** Icarus 13
+  returns 1 from ``$isunknown`` of a concatenation even when it is a known
+  ``00``. Fix: each output is tested on its own.
+- **The routed logic raised the device-voltage bound from 3.621 to 3.680 V
+  at ff_hot.** The SDC gave each output the 600 fF cmim of the test block,
+  twice what an and2_1 is characterised for, so the flow drove each output
+  with a buf_8, whose 0.3 ns fall kicked BUF_ONB to -80 mV at the TM 11 to
+  00 edge. A buf_4 gave 3.643 V. Fix: a 10 kohm rppd in the test block
+  between each pin and its 600 fF, so the far end still ramps in some 6 ns
+  while the cell drives only the resistor and its wire (0.02 pF in the SDC).
+  The flow then ends each output in a buf_1, and the bound is 3.624 V at
+  ff_hot (``signoff sim signoff/ldo.toml function --corner
+  tt,ss_cold,ff_hot``).

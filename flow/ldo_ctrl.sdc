@@ -12,10 +12,11 @@ set_output_delay 50 -clock vclk [all_outputs]
 
 # PIN LOADS
 # The pins' edges take 10 ns, beyond the Liberty tables, so the tables'
-# slowest edge stands in. Each output carries a cmim of about 600 fF in the
-# test block, which slows its edges, and the gates of a level shifter.
+# slowest edge stands in. Each output drives a 10 kohm rppd in the test block,
+# behind which about 600 fF and a level shifter slow the edge to some 6 ns,
+# so the cell sees the resistor's own capacitance and its wire.
 set_input_transition 2.5 [all_inputs]
-set_load 0.65 [all_outputs]
+set_load 0.02 [all_outputs]
 
 # DERATE
 set_timing_derate -early 0.95

@@ -28,13 +28,16 @@ XCKOFF VIN OFF VIN VIN sg13_hv_pmos w=12u l=6u       ; same, for the other node
 .subckt ldo_test VIN VOUT GND VFB ATEST ASENSE LOAD_ON BUF_ON ITN ITP ENA ENB
 
 * ENABLES
-* The logic's edges take under 1 ns. Loaded here, they take a few ns and kick
-* the latch and the switches that they drive far less. An RC of rppd was
-* slower still but cost the operating point its convergence.
-XCFL LOAD_ON GND cap_cmim w=20u l=20u                  ; about 600 fF
-XCFB BUF_ON GND cap_cmim w=20u l=20u                        ; as XCFL
-XSHIFTLOAD LOAD_ON LOAD_ONB LOAD_EN LOAD_DIS VIN VOUT GND ENA ENB ldo_test_shift
-XSHIFTBUF BUF_ON BUF_ONB BUF_EN BUF_DIS VIN VOUT GND ENA ENB ldo_test_shift
+* The logic's edges take under 1 ns. Behind an RC they take some 6 ns and
+* kick the latch and the switches that they drive far less, and the cell
+* that drives the pin sees only the resistor. A 600 fF load right on the pin
+* made the flow drive it with a buf_8, whose faster edge kicked harder.
+XRFL LOAD_ON LOAD_SLOW GND rppd w=1u l=38u             ; 10 kohm
+XCFL LOAD_SLOW GND cap_cmim w=20u l=20u                ; about 600 fF
+XRFB BUF_ON BUF_SLOW GND rppd w=1u l=38u               ; as XRFL
+XCFB BUF_SLOW GND cap_cmim w=20u l=20u                 ; as XCFL
+XSHIFTLOAD LOAD_SLOW LOAD_ONB LOAD_EN LOAD_DIS VIN VOUT GND ENA ENB ldo_test_shift
+XSHIFTBUF BUF_SLOW BUF_ONB BUF_EN BUF_DIS VIN VOUT GND ENA ENB ldo_test_shift
 
 * LOAD REFERENCE
 * ITN is cut here rather than diverted, so the bias mirror saturates and carries nothing while the load is off.
@@ -46,7 +49,7 @@ XTP ITN LOAD_CUT REF ITN sg13_hv_pmos w=10u l=0.5u     ; own well on ITN, so at 
 * from the fast-falling side through an inverter.
 XPCUT LOAD_CUT LOAD_EN VIN VIN sg13_hv_pmos w=1u l=0.5u     ; inverter, logic speed only
 XNCUT LOAD_CUT LOAD_EN GND GND sg13_hv_nmos w=0.5u l=0.5u   ; inverter, logic speed only
-XNCR REF LOAD_ON CASR GND sg13_hv_nmos w=4u l=0.5u    ; cascode at VOUT while on, copies the load's drain voltage onto XNR
+XNCR REF LOAD_SLOW CASR GND sg13_hv_nmos w=4u l=0.5u    ; cascode at VOUT while on, copies the load's drain voltage onto XNR
 XNR CASR REF GND GND sg13_hv_nmos w=4u l=1u            ; unit finger, 5 uA, Vgs 0.65 to 0.85 V over corners
 XNCH CASR LOAD_DIS GND GND sg13_hv_nmos w=1u l=0.5u    ; holds CASR while both devices above are off, on the latch, which rides out LOAD_ON's glitch as VOUT rises
 XCREF REF GND cap_cmim w=26u l=26u                     ; about 1 pF to GND, so the switch's gate edge kicks REF by millivolts only and a step of VIN does not
