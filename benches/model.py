@@ -342,27 +342,32 @@ wrdata divider.txt v(vfb) i(vout)
 
 
 def output_load(bench, vout, vref):
-    # The output sees ldo_cout and, in the top, the test block and the logic
+    # The output sees ldo_cout and, in the top, the test block and the logic.
+    # The AC analysis starts from where a power-up transient in the same run
+    # ends, since Newton and every fallback failed at ff -40 C.
     body = f"""
-VIN vin 0 {bench.vdd}
+VIN vin 0 dc {bench.vdd} pwl(0 0 2u {bench.vdd})
 IBIAS 0 ibias 5u
 RBIAS ibias 0 100meg
-VEN ens 0 0.9
+VEN ens 0 dc 0.9 pwl(0 0.3 3u 0.3 3.01u 0.9)
 REN ens en 1k
 VTM0 tm0s 0 0.3
 RTM0 tm0s tm0 1k
 VTM1 tm1s 0 0.3
 RTM1 tm1s tm1 1k
-VOUT vout 0 dc {vout} ac 1
-VFB vfb 0 {vref}
+VOUT vout 0 dc {vout} ac 1 pwl(0 0 2u {vout})
+VFB vfb 0 dc {vref} pwl(0 0 2u {vref})
 XBIAS vin 0 ibias en ien iep itn itp ena enb ldo_bias
 XCOUT vout 0 ldo_cout
 XTEST vin vout 0 vfb atest atest load_on buf_on itn itp ena enb ldo_test
 XCTRL vout 0 en tm1 tm0 load_on buf_on ldo_ctrl
 RATEST atest 0 10k
 CATEST atest 0 100p
+.tran 20n 12u uic
+.ac lin 1 1meg 1meg
 .control
-ac lin 1 1meg 1meg
+run
+setplot ac1
 let c = -imag(i(vout)) / (2 * pi * 1meg)
 echo "cout = $&c"
 .endc"""
