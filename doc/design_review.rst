@@ -172,9 +172,18 @@ Findings of the plan
    * - 13
      - The model lacked node capacitances and the output range.
      - low
-     - The model's parameters include them.
-     - The model comes later.
-     - Not built. Listed in ``signoff/pending``.
+     - The model's parameters include stage 1's node capacitance, GATE's
+       capacitance and resistance, the capacitances at CBN and CBP, GATE's
+       knees at either rail and the output branch's current limit, each
+       from a block run at the corner.
+     - ``model`` at tt, ss_cold and ff_hot, and at the five crossings.
+     - Undershoot within 1.8% at tt (26.6 against 27.1 mV), 3.1% at
+       ss_cold (22.6 against 23.3 mV) and 1.9% at ff_hot (37.3 against
+       36.6 mV), and within 0.5 to 2.0% at the crossings (``signoff sim
+       signoff/ldo.toml model --corner tt,ss_cold,ff_hot`` and ``signoff
+       sim design/review.toml model`` at the five crossings, commit
+       37b0f2f). Left out, GATE's capacitance moved the ss_cold figure by
+       19% and a doubled stage-1 capacitance by 12.5%, on the model alone.
 
 Cases from the second reading
 -----------------------------
@@ -319,7 +328,14 @@ D3 tracks (R3).
        against 104.2 uA at tt), from the divider's lower resistance at bcs,
        15 uA under its limit; and the device-voltage bound at ff_cold,
        3.624 V, which stands with that row in ``signoff/pending``. No fix
-       was made for the first two, since each keeps its margin.
+       was made for the first two, since each keeps its margin. After the
+       routed logic and the RC on its outputs (commit 37b0f2f), the
+       function and model benches ran again at the five crossings
+       (``signoff sim design/review.toml function model``): function error
+       at most 0.135%, TM-edge peak at most 1.259 V (ff_cold),
+       device-voltage bound 3.666 V at ff_cold, where the logic's internal
+       nodes sink 66 mV below GND while VOUT decays after EN falls, and
+       model error 0.5 to 2.0%. The other benches were not run again.
    * - R5
      - The README showed signoff's worst item, the one nearest either
        limit, so the largest undershoot (33.8 mV) was hidden behind 19.3 mV.

@@ -15,7 +15,11 @@ ngspice at three corners with the kit's mismatch models. The error amplifier
 and compensation core (`ldo_core`) is drawn, signed off on its own
 configuration (see Drawn core below), and simulated from its extracted
 netlist in every bench of `signoff/ldo.toml`. The other blocks are not drawn
-yet and are simulated from their schematics.
+yet and are simulated from their schematics. The control logic is written in
+SystemVerilog, routed by the kit's OpenROAD flow, and simulated as the gates
+that the flow placed. A Verilog-A model of the loop takes its parameters from
+block runs at each corner and is held to the transistors' load-step
+undershoot. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -106,9 +110,10 @@ ngspice's transient fallback, which the sign-off notes.
 | ldo_pass | `ip/ldo_pass.sp` | sg13_hv PMOS, 480 um / 0.45 um |
 | ldo_divider | `ip/ldo_divider.sp` | six identical 5 kohm rppd units, 5:1 |
 | ldo_cout | `ip/ldo_cout.sp` | 27 cmim units of 50 x 50 um, typed out by `design/cout.py` |
-| ldo_test | `ip/ldo_test.sp` | 3 mA load mirror that ramps on through an RC and off on a near-constant current, two-stage unity-gain buffer, level shifters |
-| ldo_ctrl | `ip/ldo_ctrl.sp` | LOAD_ON = EN and TM0, BUF_ON = EN and TM1, kit AND cells on VOUT |
+| ldo_test | `ip/ldo_test.sp` | 3 mA load mirror that ramps on through an RC and off on a near-constant current, two-stage unity-gain buffer, level shifters behind an RC on each logic input |
+| ldo_ctrl | `ip/ldo_ctrl.sp` | LOAD_ON = EN and TM0, BUF_ON = EN and TM1, from `rtl/ldo_ctrl.sv` through the kit's OpenROAD flow (`flow/run.py`), typed out with its extracted wire loads by `flow/to_spice.py`, kit cells on VOUT |
 | ldo_top | `ip/ldo_top.sp` | instances only |
+| model | `model/ldo.va` | Verilog-A for OpenVAF: limited stage-1 transconductance into its node, push-pull branch with both current buffers, CC1 and CC2, GATE's range, resistance and capacitance, pass-device law, divider and output capacitance |
 
 The devices were sized from the gm/ID tables in `design/`, which
 `design/gmid.py` makes with ngspice at tt (`design/gmid.png` shows the
@@ -221,6 +226,46 @@ layout against the schematic in a few seconds, and
 `signoff run signoff/ldo_core.toml --only drc,lvs,pex` adds DRC and
 extraction.
 
+## Model
+
+`model/ldo.va` is a Verilog-A model of the loop and its load transients, in
+continuous time only. Stage 1 is a tanh-limited transconductance into the
+diode node's resistance and capacitance. The output branch has both current
+buffers with their node capacitances and CC1 and CC2, and GATE has its knees
+at either rail, its resistance and its capacitance. The pass device follows
+an EKV-like law in VSG and VSD with its gate capacitances, and the divider
+and the output capacitance close the loop.
+
+The command bench `benches/model.py` takes every one of the 31 parameters
+from runs of the blocks at the same corner and supply: a power-up transient
+of ldo_core with its bias and GATE sweeps, AC runs from a nodeset of its
+end, DC sweeps and AC of ldo_pass, the divider, the capacitors of the
+extracted core and the loading of VOUT. It then runs the load step of the
+loadstep bench, with its own sources, windows and measures, on the model and
+on the transistors, and prints `undershoot_error_pct` with both undershoots
+and the DC levels beside it. The planted fault
+`tests/faults/gate_capacitance_hertz.patch` reads GATE's capacitance with
+the frequency in hertz and must fail the model row.
+
+## Control logic
+
+`rtl/ldo_ctrl.sv` is the control logic: LOAD_ON = EN and TM0, BUF_ON = EN
+and TM1, with EN low clearing both. The self-checking Icarus testbench
+`tests/logic/ldo_ctrl_tb.sv`, run by `benches/logic.py`, walks every input
+combination and every transition between them, and holds EN low with TM
+unknown or floating, where both outputs must be a known 0. `flow/run.py`
+takes the RTL through the kit's OpenROAD flow (`flow/config.mk`) to a routed
+design, timed at the slow and fast Liberty corners with a 5% derate against
+the 100 ns virtual clock of `flow/ldo_ctrl.sdc`, and prints the worst slack
+and the routing and DRC violations. `flow/to_spice.py` types the routed
+netlist out to `ip/ldo_ctrl.sp` with each net's capacitance from the flow's
+SPEF, and `make generated` repeats both and compares. The routed design has
+seven cells: a buffer on each input, the two AND cells and a buf_1 on each
+output. Each output drives a 10 kohm rppd in the test block, behind which
+600 fF slows the edge that reaches the level shifters. The planted fault
+`tests/faults/buf_on_from_tm0.patch` takes BUF_ON from TM0 and must fail
+the testbench.
+
 ## Running it
 
 The project needs these tools, which CI finds on the machine:
@@ -233,6 +278,9 @@ The project needs these tools, which CI finds on the machine:
 - Python 3 with numpy, matplotlib, pytest and gdstk (`requirements.txt`,
   installed by the make targets), and KLayout's `klayout` module for the
   kit's PCells.
+- OpenVAF for the model, Icarus Verilog for the logic testbench, and Yosys,
+  OpenROAD and the OpenROAD flow scripts (`$FLOW_HOME`) for the flow.
+  `make tools` stops when one is missing.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -254,8 +302,13 @@ planted fault runs it again), and in one of its runs at ss_cold, repeated in
 ngspice with the S-parameter analysis left out, the ten 16 us power-up
 transients took as long as the whole run.
 
+`make plots` runs the load-step, stability, PSRR, start-up and readout
+testbenches at tt, ss_cold and ff_hot without mismatch and draws the
+datasheet's plots (`doc/pm_load.png`, `doc/loadstep.png`, `doc/psrr.png`,
+`doc/startup.png` and `doc/readout.png`), in about 4 minutes on 2 cores.
+
 `make review` repeats the design runs of the review table
-(`doc/design_review.rst`), and `make crossings` runs all nine benches at the
+(`doc/design_review.rst`), and `make crossings` runs all ten benches at the
 five corner crossings outside CI; its last run's figures are in the review
 table (R4).
 

@@ -1,4 +1,4 @@
-# greenrail LDO datasheet (draft)
+# greenrail LDO datasheet
 
 greenrail is a capless low-dropout regulator, hard IP on IHP SG13G2. It
 supplies a 1.2 V rail within 2% to the pixel column readout of an image
@@ -11,12 +11,13 @@ compensation capacitance from VOUT into the pass gate ("Low-Dropout
 Regulators: Hybrid-Cascode Compensation to Improve Stability in Nano-Scale
 CMOS Technologies", Section II).
 
-This draft describes the circuit as it stands. The error amplifier and
-compensation core (`ldo_core`) is drawn and every figure below simulates its
-extracted netlist. The bias, pass device, divider, output capacitor, test
-block and control logic are simulated from their schematics with estimated
-wire loads. The Verilog-A model and the routed control logic do not exist
-yet, so their rows are open.
+The error amplifier and compensation core (`ldo_core`) is drawn, and every
+figure below simulates its extracted netlist. The bias, pass device,
+divider, output capacitor and test block are simulated from their
+schematics with estimated wire loads. The control logic is simulated as the
+cells that the kit's OpenROAD flow placed, with the wire loads of its
+extraction. A Verilog-A model of the loop is held to the transistors on the
+load step.
 
 ## Block diagram
 
@@ -33,8 +34,10 @@ yet, so their rows are open.
 
 The pass device is an sg13_hv PMOS of 480 um / 0.45 um. The divider of six
 5 kohm rppd units sets VFB to VOUT / 1.2 and is the only load at 0 mA. The
-control logic (kit AND cells) is supplied from VOUT, and every test switch
-is held off in the VIN domain until the regulator is enabled.
+control logic (LOAD_ON = EN and TM0, BUF_ON = EN and TM1) is supplied from
+VOUT, and every test switch is held off in the VIN domain until the
+regulator is enabled. Each logic output reaches the test block's level
+shifters through 10 kohm and 600 fF, which slows its edge to some 6 ns.
 
 ## Pins
 
@@ -123,18 +126,17 @@ nothing.
 The plots are made by `make plots` (`doc/plots.py`) from `signoff sim` runs
 at tt, ss_cold and ff_hot without mismatch, on the extracted core. Each plot
 names its commands and the commit at its foot. The plots below come from
-commit 2209eb4. Its circuit is that of the table's run (a1fc222), whose
-netlists differ from it in comments only, and its benches differ only by
-writing their waveforms.
+commit 37b0f2f.
 
 ![Phase margin against load current](pm_load.png)
 
-Phase margin with the loop opened at GATE and the test block off
-(`signoff sim signoff/ldo.toml stability --corner tt,ss_cold,ff_hot
---samples 0`, at each corner's VIN). The margin is lowest at 0 mA, where the
-divider alone sets the current of the pass device (51.8 degrees at ff_hot),
-and the unity-gain frequency rises from about 3 MHz at 0 mA to about 30 MHz
-at 3 mA.
+Phase margin with the loop opened at GATE and the test block off, at VIN
+1.6 and 3.6 V as the phase margin row takes it (`signoff sim
+signoff/ldo.toml stability --corner tt,ss_cold,ff_hot --samples 0 --at
+tm1=0.3 --at vdd=1.6,3.6`). The margin is lowest at 0 mA, where the divider
+alone sets the current of the pass device (53.2 degrees at ff_hot, 1.6 V),
+and the unity-gain frequency rises from 2.8 to 3.5 MHz at 0 mA to 23 to
+34 MHz at 3 mA.
 
 ![Load step](loadstep.png)
 
@@ -156,7 +158,7 @@ analysis with VIN as its input. PSRR at 10 kHz is 47.6 to 51.3 dB and at
 VOUT and EN from enable at 0 mA and VIN 3.6 V (`signoff sim
 signoff/ldo.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at
 vdd=3.6`). VOUT leaves 0.1 V 5.5 to 6.3 us after the EN edge and reaches
-1.176 V (2% below 1.2 V) 0.6 us later. It peaks at 1.229 to 1.246 V, and from 20 us after
+1.176 V (2% below 1.2 V) 0.6 us later. It peaks at 1.228 to 1.246 V, and from 20 us after
 enable it stays within 0.00004% of its final value.
 
 ![Test-pin readout](readout.png)
@@ -201,17 +203,52 @@ about 100 uA of the increase flows into the 10 kohm at ATEST (VFB is
 of the table (TM = 00, 96 to 104 uA at tt over mismatch) comes from the
 quiescent testbench.
 
+## Model
+
+`model/ldo.va` is a Verilog-A model of the loop and its load transients for
+OpenVAF. Its 31 parameters come from block runs of the transistors at the
+same corner and supply (`benches/model.py`). It is held to the transistors
+on the undershoot of the 0.1 to 3 mA load step, and it also gives VOUT at
+both loads.
+
+| Corner | Undershoot, model | Undershoot, transistors | Error | VOUT at 3 mA, model / transistors |
+|---|---|---|---|---|
+| tt, 3.3 V | 26.58 mV | 27.07 mV | 1.78% | 1.1981 / 1.1985 V |
+| ss_cold, 1.6 V | 22.58 mV | 23.30 mV | 3.09% | 1.1955 / 1.1964 V |
+| ff_hot, 3.6 V | 37.33 mV | 36.62 mV | 1.93% | 1.1982 / 1.2003 V |
+
+From `signoff sim signoff/ldo.toml model --corner tt,ss_cold,ff_hot` at
+commit 37b0f2f, extracted core. At the five crossing corners the error was
+0.5 to 2.0% (`signoff sim design/review.toml model`, same commit). The
+model has no noise, no start-up path (bias, enables) and no test block
+beyond its load on VOUT.
+
+## Control logic
+
+The logic is `rtl/ldo_ctrl.sv`, routed by the kit's OpenROAD flow with
+seven cells (a buffer on each input, two AND cells and a buf_1 on each
+output) in a 95 x 95 um die. Its self-checking testbench walks every input
+combination and transition and holds EN low with TM unknown, and found no
+failure in 152 checks. The routed design has a worst slack of 39.1 ns
+against a 100 ns virtual clock at the slow and fast Liberty corners with a
+5% derate, and no routing or DRC violation (`signoff sim signoff/ldo.toml
+logic flow` at commit 37b0f2f). EN low clears both outputs, so it also acts
+as the reset.
+
 ## Device voltages at VIN 3.6 V
 
 Every device on VIN is sg13_hv. The kit's models name 3.3 V as the
 maximum drain-source voltage of these devices. At VIN 3.6 V a device can see
 up to VIN, which is 9% above that maximum. The function testbench bounds
 every device's VDS, VGS and VGD by the largest spread of node voltages
-through its run, and that bound is 3.621 V at ff_hot (device voltage row).
-It exceeds VIN by 21 mV, because kicks of 10 to 21 mV past a rail are left
-at the test load's gate, the level shifters' latch nodes and ENXB. Operation at VIN above 3.3 V therefore relies on the
-devices tolerating 3.6 V plus these kicks, which the kit's models do not
-cover.
+through its run, and that bound is 3.624 V at ff_hot (device voltage row).
+It exceeds VIN by 24 mV, because kicks of 14 to 24 mV past a rail are left
+inside the logic's output cells, on LOAD_ON and BUF_ON, at the test load's
+gate and on the level shifters' latch nodes. A latch node is across a
+device that also sees VIN, so a latch PMOS sees 3.615 V from source to
+drain.
+Operation at VIN above 3.3 V therefore relies on the devices tolerating
+3.6 V plus these kicks, which the kit's models do not cover.
 
 ## Not characterised
 
@@ -228,6 +265,5 @@ cover.
 - Layout parasitics of the blocks not drawn (bias, pass device, divider,
   output capacitor, test block, control logic), which carry estimated wire
   loads only.
-- The Verilog-A model and the routed control logic, which are not built.
 - The plots are without mismatch. Mismatch enters only the table's rows that
   ask for samples.
