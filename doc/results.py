@@ -99,6 +99,19 @@ def row_state(row, found, status, open_rows):
     return state
 
 
+# Figures that come from something other than the run's netlists
+BENCH_SOURCES = {
+    "model": "Verilog-A model against the transistors",
+    "logic": "RTL in Icarus",
+    "flow": "routed netlist of the OpenROAD flow",
+}
+
+
+def row_source(row, source):
+    bench = row.get("figure", "").split(".", 1)[0]
+    return BENCH_SOURCES.get(bench, source)
+
+
 def table(config, folder, source, pending="signoff/pending"):
     rows = load_rows(config)
     values = load_values(os.path.join(folder, "spec", "values.csv"))
@@ -114,7 +127,7 @@ def table(config, folder, source, pending="signoff/pending"):
         if found:
             lowest = min(found, key=lambda entry: entry[0])
             highest = max(found, key=lambda entry: entry[0])
-            cells += [f"{lowest[0]:.5g}", lowest[1], f"{highest[0]:.5g}", highest[1], state, source]
+            cells += [f"{lowest[0]:.5g}", lowest[1], f"{highest[0]:.5g}", highest[1], state, row_source(row, source)]
         else:
             cells += ["", "", "", "", state, ""]
         lines.append("| " + " | ".join(cells) + " |")

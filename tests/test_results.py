@@ -68,3 +68,11 @@ def test_report_without_spec_check_fails(tmp_path):
     (folder / "report.json").write_text('{"checks": {}}')
     with pytest.raises(results.ResultsError):
         rows(folder=str(folder))
+
+
+def test_source_follows_the_bench_of_the_figure():
+    assert results.row_source({"figure": "stability.pm_deg"}, "extracted core") == "extracted core"
+    assert results.row_source({"figure": "model.undershoot_error_pct"}, "extracted core").startswith("Verilog-A model")
+    assert results.row_source({"figure": "logic.failures"}, "extracted core") == "RTL in Icarus"
+    assert results.row_source({"figure": "flow.worst_slack_ns"}, "schematic").startswith("routed netlist")
+    assert rows()["Phase margin"][8] == "extracted core"

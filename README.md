@@ -19,7 +19,7 @@ yet and are simulated from their schematics. The control logic is written in
 SystemVerilog, routed by the kit's OpenROAD flow, and simulated as the gates
 that the flow placed. A Verilog-A model of the loop takes its parameters from
 block runs at each corner and is held to the transistors' load-step
-undershoot. The datasheet is `doc/datasheet.md`.
+undershoot. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 

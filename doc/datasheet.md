@@ -121,6 +121,30 @@ The device voltage row is open because of the 3.6 V exposure described
 below. The 1 MHz PSRR row is a stretch row of the specification and gates
 nothing.
 
+### Crossing corners
+
+Outside CI the benches also ran once, without mismatch, at five corners
+that cross the specification's ranges: ss at 125 C and VIN 1.6 V (ss_hot),
+ff at -40 C and 3.6 V (ff_cold), ff at 125 C and 1.6 V (ff_hot_low), and tt
+with resistors and capacitors at wcs and at bcs (3.3 V).
+
+| Figure | Range over the five crossings | Run |
+|---|---|---|
+| Output error, accuracy sweep | -0.25 to +0.33% | `make crossings`, commit c5c7892 |
+| Phase margin | at least 51.0 degrees (ff_hot_low) | same |
+| Undershoot | 23.6 to 38.5 mV | same |
+| PSRR at 10 kHz | at least 45.3 dB (ss_hot, 1.6 V) | same |
+| Start-up peak | at most 1.257 V (ff_cold) | same |
+| Quiescent current | up to 106.3 uA (ff_hot_low) | same |
+| Test buffer phase margin | at least 64.6 degrees | same |
+| Function error, test load | at most 0.135%, 2.99 to 3.05 mA | `signoff sim design/review.toml function`, commit 37b0f2f |
+| TM-edge peak | at most 1.259 V (ff_cold) | same |
+| Device-voltage bound | 3.666 V (ff_cold) | same |
+| Model undershoot error | 0.5 to 2.0% | `signoff sim design/review.toml model`, commit 37b0f2f |
+
+At ff_cold the device-voltage bound comes from the logic's internal nodes,
+which sink 66 mV below GND while VOUT decays after EN falls.
+
 ## Typical performance
 
 The plots are made by `make plots` (`doc/plots.py`) from `signoff sim` runs
@@ -203,6 +227,18 @@ about 100 uA of the increase flows into the 10 kohm at ATEST (VFB is
 of the table (TM = 00, 96 to 104 uA at tt over mismatch) comes from the
 quiescent testbench.
 
+## Drawn core
+
+![Drawn core](ldo_core.png)
+
+The error amplifier and compensation core (`ldo_core`) is drawn by
+`layout/core.py` from the kit's PCells and measures 187.5 x 195.1 um
+(36574 um2). From `signoff run signoff/ldo_core.toml` in the CI run at
+commit a1fc222, its layout has no DRC violation against the kit's KLayout
+main and extra rules, matches its schematic in LVS (55 devices, 10 ports),
+and carries 2597 fF of extracted wiring capacitance. The pass device, the
+100 pF and the other blocks are not drawn yet.
+
 ## Model
 
 `model/ldo.va` is a Verilog-A model of the loop and its load transients for
@@ -263,7 +299,8 @@ Operation at VIN above 3.3 V therefore relies on the devices tolerating
 - Dropout below VIN 1.6 V, and the EN and TM thresholds between 0.3 and
   0.9 V.
 - Layout parasitics of the blocks not drawn (bias, pass device, divider,
-  output capacitor, test block, control logic), which carry estimated wire
-  loads only.
+  output capacitor, test block), which carry estimated wire loads only. The
+  control logic carries the wire loads of the flow's own extraction, and
+  its routed block is not yet placed beside the analog blocks.
 - The plots are without mismatch. Mismatch enters only the table's rows that
   ask for samples.
