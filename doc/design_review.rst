@@ -51,11 +51,15 @@ Findings of the plan
      - Tian probe at GATE, where every loop passes, with the VFB reading
        printed beside it as ``pm_vfb_deg``.
      - ``stability`` and the planted fault ``cc2_to_gate`` (CC2 returned to
-       GATE), aimed at the phase margin row.
+       GATE), aimed at the phase margin row with the test buffer on, which
+       has no mismatch samples and so costs 6 runs in place of 60.
      - The fault's build draws and extracts the patched copy again, since
-       the layout takes its nets from the schematic. The CI run catches it
-       in its ``faults`` group: 39.4 degrees at ff_hot, 1.6 V, sample 3,
-       with 200 of 600 points under 45, on the extracted core.
+       the layout takes its nets from the schematic. The CI run at commit
+       a416934 caught it on the main phase margin row: 40.3 degrees at tt,
+       3.6 V, sample 6, with 90 of 300 points under 45, on the extracted
+       core. On the row with the buffer on, ``signoff sim ... stability
+       --at tm1=0.9`` of the patched copy gave 40.6 to 45.0 degrees at the
+       three corners (commit 26ba550).
    * - 4
      - Start-up ran VOUT towards VIN.
      - high

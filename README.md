@@ -36,55 +36,66 @@ undershoot. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-From `.ci/run` on a clean clone with an empty HOME at commit a1fc222, which
+From `.ci/run` on a clean clone with an empty HOME at commit a416934, which
 runs `signoff run signoff/ldo.toml` and then `signoff run
 signoff/ldo_core.toml` (three corners, 10 or 30 mismatch samples where a row
 asks for them). Every bench simulates the extracted core, with its fingers
-merged (see Drawn core), and the other blocks from their schematics. There is
-no model yet. `signoff/ldo.toml` ends `SIGNOFF OPEN`, with the model, logic
-and device-voltage rows open in `signoff/pending`, and
-`signoff/ldo_core.toml` ends `SIGNOFF PASS`. The table is made by
+merged (see Drawn core), the control logic as the routed cells, and the
+other blocks from their schematics. The model row compares the Verilog-A
+model with the same transistors, the logic bench simulates the RTL, and the
+flow rows come from the flow's routed design. `signoff/ldo.toml` ends
+`SIGNOFF OPEN`, with only the device-voltage row open in `signoff/pending`,
+and `signoff/ldo_core.toml` ends `SIGNOFF PASS`. The table is made by
 `python3 doc/results.py CONFIG RUN_FOLDER "extracted core"` from each run's
 `spec/values.csv` and `report.json`. Lowest and highest are taken over every
 corner, supply and sample of a row, and for a 3-sigma row over the mean -3
 and +3 sigma of each corner. Rows below the specification's are the
-project's own (off state, late bias, TM edge, device voltage), and the last
-table is the core's own configuration. The planted compensation fault (CC2
-on GATE) is caught by the phase margin row, 39.7 degrees at ff_hot, 1.6 V,
-sample 3. In 52 of the 90 accuracy runs an operating point came from
-ngspice's transient fallback, which the sign-off notes.
+project's own (off state, late bias, TM edge, phase margin with the test
+buffer on, device voltage), and the last table is the core's own
+configuration. In 52 of the 90 accuracy runs an operating point came from
+ngspice's transient fallback, which the sign-off notes. The resistors added
+to the test block and the routed logic's cells change the order in which
+ngspice draws mismatch, so the samples are not those of earlier runs (the
+readout row went from -2.75 to 2.89 mV at commit a1fc222 to -3.44 to
+3.22 mV).
+
+The planted faults are each caught in the run's `faults` group:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `cc2_to_gate` | CC2 returned to GATE, drawn and extracted again | phase margin, 40.3 degrees at tt, 3.6 V, sample 6 |
+| `gate_capacitance_hertz` | the model bench reads GATE's capacitance with the frequency in hertz | model row, 98.7 to 110.6% |
+| `buf_on_from_tm0` | BUF_ON taken from TM0 in the RTL | logic testbench, 36 failures |
+| `cc2_plate_unwired` (core) | CC2's bottom plates left unwired in the layout | LVS |
 
 | Requirement | Limit | Unit | Lowest | Where | Highest | Where | Status | From |
 |---|---|---|---|---|---|---|---|---|
-| Output within 1.2 V +2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.0502 | ss_cold, 3sigma of 30 samples | 1.2926 | ff_hot, 3sigma of 30 samples | met | extracted core |
-| Output within 1.2 V -2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.2946 | ss_cold, 3sigma of 30 samples | 0.82824 | ff_hot, 3sigma of 30 samples | met | extracted core |
-| Phase margin from 0 mA (divider only) to 3 mA, extracted core | at least 45 | deg | 50.739 | ff_hot vdd=1.6 sample 3 | 73.662 | ff_hot vdd=1.6 sample 6 | met | extracted core |
-| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core | 0 to 150 | mV | 22.135 | ss_cold vdd=3.6 sample 3 | 38.875 | ff_hot vdd=1.6 sample 9 | met | extracted core |
-| PSRR at 10 kHz and 3 mA, VIN 1.8 to 3.6 V | at least 40 | dB | 47.121 | ff_hot vdd=3.6 sample 2 | 51.136 | tt vdd=1.8 sample 3 | met | extracted core |
-| PSRR at 1 MHz and 3 mA, VIN 1.8 to 3.6 V (stretch) | at least 20 | dB | 12.355 | ff_hot vdd=1.8 sample 2 | 13.934 | tt vdd=3.6 sample 6 | missed (stretch) | extracted core |
-| Output within 2% of final from 20 us after enable, 0 mA, VIN 3.6 V | 0 to 2 | % | 3.6156e-06 | ss_cold vdd=3.6 sample 1 | 4.6489e-05 | ff_hot vdd=3.6 sample 3 | met | extracted core |
-| Output never above 1.32 V after enable, 0 mA, VIN 3.6 V | 0 to 1.32 | V | 1.22 | ff_hot vdd=3.6 sample 8 | 1.2624 | ff_hot vdd=3.6 sample 4 | met | extracted core |
-| Test-pin readout within 8 mV of the feedback node into 10 kohm and 100 pF, mismatch 3 sigma | -8 to 8 | mV | -2.7543 | ff_hot vdd=1.6, 3sigma of 30 samples | 2.8884 | ff_hot vdd=3.6, 3sigma of 30 samples | met | extracted core |
-| Quiescent current at typical, divider included, VIN 1.6 to 3.6 V | 0 to 120 | uA | 96.173 | tt vdd=1.6 sample 2 | 104.16 | tt vdd=3.6 sample 6 | met | extracted core |
-| Whole IP with its logic regulates through enable and every test mode, typical | 0 to 2 | % | 0.12831 | tt | 0.12831 | tt | met | extracted core |
-| Whole IP with its logic regulates through enable and every test mode | 0 to 2 | % | 0.12831 | tt | 0.33129 | ff_hot | met | extracted core |
-| On-chip test load of 3 mA, 10% | 2.7 to 3.3 | mA | 2.9859 | ss_cold | 3.0508 | ff_hot | met | extracted core |
+| Output within 1.2 V +2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.0502 | ss_cold, 3sigma of 30 samples | 1.2862 | ff_hot, 3sigma of 30 samples | met | extracted core |
+| Output within 1.2 V -2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.2947 | ss_cold, 3sigma of 30 samples | 0.82817 | ff_hot, 3sigma of 30 samples | met | extracted core |
+| Phase margin from 0 mA (divider only) to 3 mA, extracted core | at least 45 | deg | 52.69 | ff_hot vdd=1.6 sample 6 | 73.347 | ff_hot vdd=1.6 sample 6 | met | extracted core |
+| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core | 0 to 150 | mV | 22.135 | ss_cold vdd=3.6 sample 3 | 38.505 | ff_hot vdd=1.6 sample 2 | met | extracted core |
+| PSRR at 10 kHz and 3 mA, VIN 1.8 to 3.6 V | at least 40 | dB | 47.125 | ff_hot vdd=3.6 sample 2 | 51.136 | tt vdd=1.8 sample 3 | met | extracted core |
+| PSRR at 1 MHz and 3 mA, VIN 1.8 to 3.6 V (stretch) | at least 20 | dB | 12.358 | ff_hot vdd=1.8 sample 2 | 13.934 | tt vdd=3.6 sample 6 | missed (stretch) | extracted core |
+| Output within 2% of final from 20 us after enable, 0 mA, VIN 3.6 V | 0 to 2 | % | 3.2154e-06 | ff_hot vdd=3.6 sample 1 | 4.5899e-05 | ff_hot vdd=3.6 sample 2 | met | extracted core |
+| Output never above 1.32 V after enable, 0 mA, VIN 3.6 V | 0 to 1.32 | V | 1.219 | ff_hot vdd=3.6 sample 8 | 1.2607 | ff_hot vdd=3.6 sample 4 | met | extracted core |
+| Test-pin readout within 8 mV of the feedback node into 10 kohm and 100 pF, mismatch 3 sigma | -8 to 8 | mV | -3.4391 | ss_cold vdd=1.6, 3sigma of 30 samples | 3.2193 | tt vdd=1.6, 3sigma of 30 samples | met | extracted core |
+| Quiescent current at typical, divider included, VIN 1.6 to 3.6 V | 0 to 120 | uA | 96.281 | tt vdd=1.6 sample 2 | 104.23 | tt vdd=3.6 sample 6 | met | extracted core |
+| Whole IP with its logic regulates through enable and every test mode, typical | 0 to 2 | % | 0.12834 | tt | 0.12834 | tt | met | extracted core |
+| Whole IP with its logic regulates through enable and every test mode | 0 to 2 | % | 0.12834 | tt | 0.32552 | ff_hot | met | extracted core |
+| On-chip test load of 3 mA, 10% | 2.7 to 3.3 | mA | 2.9859 | ss_cold | 3.0479 | ff_hot | met | extracted core |
 | Phase margin of the test buffer into 10 kohm and 100 pF | at least 45 | deg | 65.806 | ff_hot vdd=3.6 | 72.025 | ss_cold vdd=3.6 | met | extracted core |
-| Verilog-A model against transistors on load-step undershoot | 0 to 15 | % |  |  |  |  | open, pending |  |
-| Self-checking and reset bench of the control logic, failures | 0 to 0 |  |  |  |  |  | open, pending |  |
-| Worst slack of the routed control logic at slow and fast corners, 5% derate | at least 0 | ns |  |  |  |  | open, pending |  |
-| Routing and DRC violations of the routed control logic | 0 to 0 |  |  |  |  |  | open, pending |  |
-| Output below 0.1 V with VIN up and EN at 0.3 V | at most 0.1 | V | 0.015373 | ff_hot vdd=3.6 | 0.017582 | ss_cold vdd=3.6 | met | extracted core |
-| Output below 0.1 V while IBIAS has not arrived, EN high | at most 0.1 | V | 0.015372 | ff_hot vdd=3.6 | 0.017578 | ss_cold vdd=3.6 | met | extracted core |
-| Output below 0.1 V while IBIAS has not arrived, EN low | at most 0.1 | V | 0.01537 | ff_hot vdd=3.6 | 0.017576 | ss_cold vdd=3.6 | met | extracted core |
-| Output never above 1.32 V when IBIAS arrives 10 us after VIN, EN high | at most 1.32 | V | 1.229 | ff_hot vdd=3.6 | 1.2456 | ss_cold vdd=3.6 | met | extracted core |
-| Output below 0.1 V after 20 us with EN at 0.3 V | at most 0.1 | V | 0.0033865 | ff_hot | 0.010164 | ss_cold | met | extracted core |
-| Output never above 1.32 V within 10 us of any TM edge, whole IP with its logic | at most 1.32 | V | 1.218 | ss_cold | 1.2637 | ff_hot | met | extracted core |
-| Largest spread of node voltages through the function run, a bound on every device's VDS, VGS and VGD | at most 3.6 | V | 1.6944 | ss_cold | 3.6207 | ff_hot | open, pending | extracted core |
-
-| Requirement | Limit | Unit | Lowest | Where | Highest | Where | Status | From |
-|---|---|---|---|---|---|---|---|---|
-| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core with the pass device and 100 pF in place | 0 to 150 | mV | 22.135 | ss_cold vdd=3.6 sample 3 | 38.875 | ff_hot vdd=1.6 sample 9 | met | extracted core |
+| Verilog-A model against transistors on load-step undershoot | 0 to 15 | % | 1.777 | tt | 3.094 | ss_cold | met | Verilog-A model against the transistors |
+| Self-checking and reset bench of the control logic, failures | 0 to 0 |  | 0 | tt | 0 | tt | met | RTL in Icarus |
+| Worst slack of the routed control logic at slow and fast corners, 5% derate | at least 0 | ns | 39.128 | tt | 39.128 | tt | met | routed netlist of the OpenROAD flow |
+| Routing and DRC violations of the routed control logic | 0 to 0 |  | 0 | tt | 0 | tt | met | routed netlist of the OpenROAD flow |
+| Output below 0.1 V with VIN up and EN at 0.3 V | at most 0.1 | V | 0.015313 | ff_hot vdd=3.6 | 0.01758 | ss_cold vdd=3.6 | met | extracted core |
+| Output below 0.1 V while IBIAS has not arrived, EN high | at most 0.1 | V | 0.015311 | ff_hot vdd=3.6 | 0.017576 | ss_cold vdd=3.6 | met | extracted core |
+| Output below 0.1 V while IBIAS has not arrived, EN low | at most 0.1 | V | 0.01531 | ff_hot vdd=3.6 | 0.017575 | ss_cold vdd=3.6 | met | extracted core |
+| Output never above 1.32 V when IBIAS arrives 10 us after VIN, EN high | at most 1.32 | V | 1.2278 | ff_hot vdd=3.6 | 1.2457 | ss_cold vdd=3.6 | met | extracted core |
+| Output below 0.1 V after 20 us with EN at 0.3 V | at most 0.1 | V | 0.0032381 | ff_hot | 0.010168 | ss_cold | met | extracted core |
+| Output never above 1.32 V within 10 us of any TM edge, whole IP with its logic | at most 1.32 | V | 1.215 | ss_cold | 1.263 | ff_hot | met | extracted core |
+| Phase margin from 0 mA (divider only) to 3 mA with the test buffer on (TM = 10), extracted core | at least 45 | deg | 53.265 | tt tm1=0.9 vdd=1.6 | 73.134 | ff_hot tm1=0.9 vdd=1.6 | met | extracted core |
+| Largest spread of node voltages through the function run, a bound on every device's VDS, VGS and VGD | at most 3.6 | V | 1.7076 | ss_cold | 3.6243 | ff_hot | open, pending | extracted core |
 
 ## Pins
 
@@ -187,9 +198,9 @@ tracks lie next to the devices, with the supply's track beside them
 | GATE | Metal2 | right edge, just above the GND strap |
 | VOUT | TopMetal1 | right edge, at the capacitor array |
 
-From `signoff run signoff/ldo_core.toml` in `.ci/run` at commit a1fc222
-(SIGNOFF PASS, 137 s of its checks on 8 cores), on the extracted core with
-the schematic blocks around it:
+From `signoff run signoff/ldo_core.toml` in `.ci/run` at commit a416934
+(SIGNOFF PASS, 120 s of its checks on 8 cores), on the extracted core with
+the other blocks around it:
 
 | Check | Result |
 |---|---|
@@ -197,14 +208,14 @@ the schematic blocks around it:
 | LVS | 55 devices and 10 ports match |
 | Extraction | 2597 fF of wiring capacitance |
 | Area (`ldo_core.area_um2`) | 36574 um2, 187.5 x 195.1 um |
-| Undershoot for a 0.1 to 3 mA step, at most 150 mV | 22.1 to 38.9 mV over 60 runs, largest at ff_hot, 1.6 V, sample 9 |
+| Undershoot for a 0.1 to 3 mA step, at most 150 mV | 22.1 to 38.5 mV over 60 runs, largest at ff_hot, 1.6 V, sample 2 |
 | Planted layout fault (CC2's bottom plates left unwired) | caught by LVS |
 
 | Corner | Undershoot at VIN 1.6 V | Undershoot at VIN 3.6 V |
 |---|---|---|
 | tt | 28.0 to 28.7 mV | 26.9 to 27.6 mV |
 | ss_cold | 23.1 to 23.8 mV | 22.1 to 22.8 mV |
-| ff_hot | 38.0 to 38.9 mV | 36.7 to 37.6 mV |
+| ff_hot | 37.5 to 38.5 mV | 36.2 to 37.2 mV |
 
 Each load step starts from a power-up transient, so no operating point of
 these runs came from a fallback.

@@ -82,40 +82,42 @@ A row may set VIN itself (its Min at and Max at columns name the supply).
 Min and Max are taken over every corner, supply and mismatch sample of a
 row. For a row judged at 3 sigma they are the mean -3 and +3 sigma of each
 corner. Typ is the tt corner's nominal value where the run has one, and
-otherwise the mean of its tt samples, as the Typ is column says. The model,
-logic and flow rows are open in this run and will be filled once those parts
-exist. The table is made by `python3 doc/datasheet_table.py CONFIG
+otherwise the mean of its tt samples, as the Typ is column says. The model
+row compares the Verilog-A model with the same transistors, the logic bench
+simulates the RTL, and the slack and violations come from the flow's routed
+design. The table is made by `python3 doc/datasheet_table.py CONFIG
 RUN_FOLDER COMMIT` from the run's `spec/values.csv` and `report.json`.
 
 | Parameter | Limit | Unit | Min | Min at | Typ | Typ is | Max | Max at | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Output within 1.2 V +2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.05 | ss_cold, 3sigma of 30 samples | 0.05933 | tt mean of 30 samples | 1.293 | ff_hot, 3sigma of 30 samples | met |
+| Output within 1.2 V +2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.05 | ss_cold, 3sigma of 30 samples | 0.05924 | tt mean of 30 samples | 1.286 | ff_hot, 3sigma of 30 samples | met |
 | Output within 1.2 V -2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.295 | ss_cold, 3sigma of 30 samples | -0.2246 | tt mean of 30 samples | 0.8282 | ff_hot, 3sigma of 30 samples | met |
-| Phase margin from 0 mA (divider only) to 3 mA, extracted core | at least 45 | deg | 50.74 | ff_hot vdd=1.6 sample 3 | 62.22 | tt mean of 20 samples (200 values) at vdd=1.6 and vdd=3.6 | 73.66 | ff_hot vdd=1.6 sample 6 | met |
-| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core | 0 to 150 | mV | 22.14 | ss_cold vdd=3.6 sample 3 | 27.79 | tt mean of 20 samples at vdd=1.6 and vdd=3.6 | 38.88 | ff_hot vdd=1.6 sample 9 | met |
+| Phase margin from 0 mA (divider only) to 3 mA, extracted core | at least 45 | deg | 52.69 | ff_hot vdd=1.6 sample 6 | 62.23 | tt mean of 20 samples (100 values) at vdd=1.6 and vdd=3.6 | 73.35 | ff_hot vdd=1.6 sample 6 | met |
+| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core | 0 to 150 | mV | 22.14 | ss_cold vdd=3.6 sample 3 | 27.78 | tt mean of 20 samples at vdd=1.6 and vdd=3.6 | 38.51 | ff_hot vdd=1.6 sample 2 | met |
 | PSRR at 10 kHz and 3 mA, VIN 1.8 to 3.6 V | at least 40 | dB | 47.12 | ff_hot vdd=3.6 sample 2 | 50.1 | tt mean of 20 samples at vdd=1.8 and vdd=3.6 | 51.14 | tt vdd=1.8 sample 3 | met |
 | PSRR at 1 MHz and 3 mA, VIN 1.8 to 3.6 V (stretch) | at least 20 | dB | 12.36 | ff_hot vdd=1.8 sample 2 | 13.46 | tt mean of 20 samples at vdd=1.8 and vdd=3.6 | 13.93 | tt vdd=3.6 sample 6 | missed (stretch) |
-| Output within 2% of final from 20 us after enable, 0 mA, VIN 3.6 V | 0 to 2 | % | 3.616e-06 | ss_cold vdd=3.6 sample 1 | 2.483e-05 | tt mean of 10 samples at vdd=3.6 | 4.649e-05 | ff_hot vdd=3.6 sample 3 | met |
-| Output never above 1.32 V after enable, 0 mA, VIN 3.6 V | 0 to 1.32 | V | 1.22 | ff_hot vdd=3.6 sample 8 | 1.243 | tt mean of 10 samples at vdd=3.6 | 1.262 | ff_hot vdd=3.6 sample 4 | met |
-| Test-pin readout within 8 mV of the feedback node into 10 kohm and 100 pF, mismatch 3 sigma | -8 to 8 | mV | -2.754 | ff_hot vdd=1.6, 3sigma of 30 samples | 0.0678 | tt mean of 30 samples at vdd=1.6 and vdd=3.6 | 2.888 | ff_hot vdd=3.6, 3sigma of 30 samples | met |
-| Quiescent current at typical, divider included, VIN 1.6 to 3.6 V | 0 to 120 | uA | 96.17 | tt vdd=1.6 sample 2 | 100.4 | tt mean of 20 samples at vdd=1.6 and vdd=3.6 | 104.2 | tt vdd=3.6 sample 6 | met |
+| Output within 2% of final from 20 us after enable, 0 mA, VIN 3.6 V | 0 to 2 | % | 3.215e-06 | ff_hot vdd=3.6 sample 1 | 2.953e-05 | tt mean of 10 samples at vdd=3.6 | 4.59e-05 | ff_hot vdd=3.6 sample 2 | met |
+| Output never above 1.32 V after enable, 0 mA, VIN 3.6 V | 0 to 1.32 | V | 1.219 | ff_hot vdd=3.6 sample 8 | 1.243 | tt mean of 10 samples at vdd=3.6 | 1.261 | ff_hot vdd=3.6 sample 4 | met |
+| Test-pin readout within 8 mV of the feedback node into 10 kohm and 100 pF, mismatch 3 sigma | -8 to 8 | mV | -3.439 | ss_cold vdd=1.6, 3sigma of 30 samples | -0.104 | tt mean of 30 samples at vdd=1.6 and vdd=3.6 | 3.219 | tt vdd=1.6, 3sigma of 30 samples | met |
+| Quiescent current at typical, divider included, VIN 1.6 to 3.6 V | 0 to 120 | uA | 96.28 | tt vdd=1.6 sample 2 | 100.5 | tt mean of 20 samples at vdd=1.6 and vdd=3.6 | 104.2 | tt vdd=3.6 sample 6 | met |
 | Whole IP with its logic regulates through enable and every test mode, typical | 0 to 2 | % | 0.1283 | tt | 0.1283 | tt nominal | 0.1283 | tt | met |
-| Whole IP with its logic regulates through enable and every test mode | 0 to 2 | % | 0.1283 | tt | 0.1283 | tt nominal | 0.3313 | ff_hot | met |
-| On-chip test load of 3 mA, 10% | 2.7 to 3.3 | mA | 2.986 | ss_cold | 3.036 | tt nominal | 3.051 | ff_hot | met |
+| Whole IP with its logic regulates through enable and every test mode | 0 to 2 | % | 0.1283 | tt | 0.1283 | tt nominal | 0.3255 | ff_hot | met |
+| On-chip test load of 3 mA, 10% | 2.7 to 3.3 | mA | 2.986 | ss_cold | 3.036 | tt nominal | 3.048 | ff_hot | met |
 | Phase margin of the test buffer into 10 kohm and 100 pF | at least 45 | deg | 65.81 | ff_hot vdd=3.6 | 68.74 | tt nominal, mean at vdd=1.6 and vdd=3.6 | 72.03 | ss_cold vdd=3.6 | met |
-| Verilog-A model against transistors on load-step undershoot | 0 to 15 | % |  |  |  |  |  |  | open, pending |
-| Self-checking and reset bench of the control logic, failures | 0 to 0 |  |  |  |  |  |  |  | open, pending |
-| Worst slack of the routed control logic at slow and fast corners, 5% derate | at least 0 | ns |  |  |  |  |  |  | open, pending |
-| Routing and DRC violations of the routed control logic | 0 to 0 |  |  |  |  |  |  |  | open, pending |
-| Output below 0.1 V with VIN up and EN at 0.3 V | at most 0.1 | V | 0.01537 | ff_hot vdd=3.6 | 0.01604 | tt nominal at vdd=3.6 | 0.01758 | ss_cold vdd=3.6 | met |
-| Output below 0.1 V while IBIAS has not arrived, EN high | at most 0.1 | V | 0.01537 | ff_hot vdd=3.6 | 0.01604 | tt nominal at vdd=3.6 | 0.01758 | ss_cold vdd=3.6 | met |
-| Output below 0.1 V while IBIAS has not arrived, EN low | at most 0.1 | V | 0.01537 | ff_hot vdd=3.6 | 0.01604 | tt nominal at vdd=3.6 | 0.01758 | ss_cold vdd=3.6 | met |
-| Output never above 1.32 V when IBIAS arrives 10 us after VIN, EN high | at most 1.32 | V | 1.229 | ff_hot vdd=3.6 | 1.243 | tt nominal at vdd=3.6 | 1.246 | ss_cold vdd=3.6 | met |
-| Output below 0.1 V after 20 us with EN at 0.3 V | at most 0.1 | V | 0.003387 | ff_hot | 0.004463 | tt nominal | 0.01016 | ss_cold | met |
-| Output never above 1.32 V within 10 us of any TM edge, whole IP with its logic | at most 1.32 | V | 1.218 | ss_cold | 1.251 | tt nominal | 1.264 | ff_hot | met |
-| Largest spread of node voltages through the function run, a bound on every device's VDS, VGS and VGD | at most 3.6 | V | 1.694 | ss_cold | 3.32 | tt nominal | 3.621 | ff_hot | open, pending |
+| Verilog-A model against transistors on load-step undershoot | 0 to 15 | % | 1.777 | tt | 1.777 | tt nominal | 3.094 | ss_cold | met |
+| Self-checking and reset bench of the control logic, failures | 0 to 0 |  | 0 | tt | 0 | tt nominal | 0 | tt | met |
+| Worst slack of the routed control logic at slow and fast corners, 5% derate | at least 0 | ns | 39.13 | tt | 39.13 | tt nominal | 39.13 | tt | met |
+| Routing and DRC violations of the routed control logic | 0 to 0 |  | 0 | tt | 0 | tt nominal | 0 | tt | met |
+| Output below 0.1 V with VIN up and EN at 0.3 V | at most 0.1 | V | 0.01531 | ff_hot vdd=3.6 | 0.01604 | tt nominal at vdd=3.6 | 0.01758 | ss_cold vdd=3.6 | met |
+| Output below 0.1 V while IBIAS has not arrived, EN high | at most 0.1 | V | 0.01531 | ff_hot vdd=3.6 | 0.01604 | tt nominal at vdd=3.6 | 0.01758 | ss_cold vdd=3.6 | met |
+| Output below 0.1 V while IBIAS has not arrived, EN low | at most 0.1 | V | 0.01531 | ff_hot vdd=3.6 | 0.01604 | tt nominal at vdd=3.6 | 0.01758 | ss_cold vdd=3.6 | met |
+| Output never above 1.32 V when IBIAS arrives 10 us after VIN, EN high | at most 1.32 | V | 1.228 | ff_hot vdd=3.6 | 1.243 | tt nominal at vdd=3.6 | 1.246 | ss_cold vdd=3.6 | met |
+| Output below 0.1 V after 20 us with EN at 0.3 V | at most 0.1 | V | 0.003238 | ff_hot | 0.004485 | tt nominal | 0.01017 | ss_cold | met |
+| Output never above 1.32 V within 10 us of any TM edge, whole IP with its logic | at most 1.32 | V | 1.215 | ss_cold | 1.25 | tt nominal | 1.263 | ff_hot | met |
+| Phase margin from 0 mA (divider only) to 3 mA with the test buffer on (TM = 10), extracted core | at least 45 | deg | 53.26 | tt tm1=0.9 vdd=1.6 | 62.15 | tt nominal, mean of 10 values at tm1=0.9 vdd=1.6 and tm1=0.9 vdd=3.6 | 73.13 | ff_hot tm1=0.9 vdd=1.6 | met |
+| Largest spread of node voltages through the function run, a bound on every device's VDS, VGS and VGD | at most 3.6 | V | 1.708 | ss_cold | 3.342 | tt nominal | 3.624 | ff_hot | open, pending |
 
-From `signoff/ldo.toml`, run folder `build/signoff/ldo`, commit a1fc222 (extracted core, the other blocks from their schematics).
+From `signoff/ldo.toml`, run folder `build/signoff/ldo` of `.ci/run`, commit a416934 (extracted core, routed logic, the other blocks from their schematics).
 
 The device voltage row is open because of the 3.6 V exposure described
 below. The 1 MHz PSRR row is a stretch row of the specification and gates
@@ -212,18 +214,22 @@ IBIAS excluded:
 | State | Window (us) | tt, VIN 3.3 V | ss_cold, VIN 1.6 V | ff_hot, VIN 3.6 V |
 |---|---|---|---|---|
 | EN low, before the first enable | 7 to 10 | 1.803 uA | 1.09 uA | 2.069 uA |
-| TM 00, enabled | 25 to 30 | 101.1 uA | 94.57 uA | 108.7 uA |
-| TM 01, 3 mA test load | 37 to 40 | 3.137 mA | 3.08 mA | 3.159 mA |
-| TM 10, buffer to ATEST | 50 to 55 | 224.4 uA | 216.5 uA | 236.5 uA |
-| TM 11, both | 63 to 68 | 3.261 mA | 3.204 mA | 3.287 mA |
+| TM 00, enabled | 25 to 30 | 101.2 uA | 94.57 uA | 112.1 uA |
+| TM 01, 3 mA test load | 37 to 40 | 3.137 mA | 3.08 mA | 3.16 mA |
+| TM 10, buffer to ATEST | 50 to 55 | 224.4 uA | 216.6 uA | 237 uA |
+| TM 11, both | 63 to 68 | 3.261 mA | 3.204 mA | 3.285 mA |
 | EN low, 15 to 20 us after disable | 95 to 100 | 1.631 uA | 1.094 uA | 1.854 uA |
 
 From `python3 doc/mode_currents.py RUN_FOLDER` on the `function.raw` of each
-corner of the same run as the table (`signoff run signoff/ldo.toml`, commit
-a1fc222). The test load itself is the step from TM 00 to TM 01 (3.036,
-2.986 and 3.051 mA), which the table's test load row reports. With TM = 10
-about 100 uA of the increase flows into the 10 kohm at ATEST (VFB is
-1.0 V), and the rest, 22 to 28 uA, biases the buffer. The quiescent row
+corner of the same run as the table (`signoff run signoff/ldo.toml` in
+`.ci/run`, commit a416934). The test load itself is the step from TM 00 to
+TM 01 (3.036, 2.986 and 3.048 mA), which the table's test load row
+reports. With TM = 10 about 100 uA of the increase flows into the 10 kohm
+at ATEST (VFB is 1.0 V), and the rest, 22 to 25 uA, biases the buffer. The
+enabled current at ff_hot rose from 108.7 to 112.1 uA with the routed
+logic's seven cells in place of two. Their leakage is the cause: an
+operating point of the cells alone at ff, 125 C and 1.2 V, with EN high and
+TM low, gives 5.3 uA against 2.0 uA for the two AND cells. The quiescent row
 of the table (TM = 00, 96 to 104 uA at tt over mismatch) comes from the
 quiescent testbench.
 
