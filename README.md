@@ -63,7 +63,7 @@ The planted faults are each caught in the run's `faults` group:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `cc2_to_gate` | CC2 returned to GATE, drawn and extracted again | phase margin, 40.3 degrees at tt, 3.6 V, sample 6 |
+| `cc2_to_gate` | CC2 returned to GATE, drawn and extracted again | phase margin, 40.3 degrees at tt, 3.6 V, sample 6 (later judged on the row with the test buffer on, see Running it) |
 | `gate_capacitance_hertz` | the model bench reads GATE's capacitance with the frequency in hertz | model row, 98.7 to 110.6% |
 | `buf_on_from_tm0` | BUF_ON taken from TM0 in the RTL | logic testbench, 36 failures |
 | `cc2_plate_unwired` (core) | CC2's bottom plates left unwired in the layout | LVS |
@@ -301,17 +301,20 @@ Two commands do all the set-up on a fresh machine:
   runs `signoff run signoff/ldo.toml` and then
   `signoff run signoff/ldo_core.toml`. This is what CI runs (`.ci/run`).
 
-On 8 cores `.ci/run` took 1449 s (24 minutes) at commit a1fc222, with
-183 minutes of CPU time (`user` of `time .ci/run`). The sign-off reported
-928 s for the specification rows of `signoff/ldo.toml`, 386 s for its
-planted fault and 137 s for the checks of the core's own configuration. The
-next run, at commit e9f3ff4 with the same circuit and benches, took 1575 s
-and 200 minutes of CPU time (199 min 38 s), so the CPU time sits at its
-200-minute budget. The stability bench takes the largest share (about 49
-CPU-minutes for its 60 runs, from the times of their run folders, and the
-planted fault runs it again), and in one of its runs at ss_cold, repeated in
-ngspice with the S-parameter analysis left out, the ten 16 us power-up
-transients took as long as the whole run.
+On 8 cores `.ci/run` took 1687 s (28 minutes) at commit a416934, with
+146 minutes of CPU time (145 min 42 s, `user` of `time .ci/run`). The
+sign-off reported 822 s for the specification rows of `signoff/ldo.toml`,
+704 s for its three planted faults and 120 s for the checks of the core's
+own configuration. The stability bench had dropped from ten power-up
+transients a run to five, with the test buffer's case in a row of its own
+without mismatch, which took the CPU time from 183 to 200 minutes (commits
+a1fc222 and e9f3ff4) down to 146 despite the model, logic and flow. The
+wall time grew because signoff runs the three faults side by side on two
+cores each, and the compensation fault's 60 stability runs took 698 s of
+that. The fault is now judged on the row with the test buffer on (6 runs),
+which `signoff sim signoff/ldo.toml stability --at tm1=0.9` of the patched
+copy shows failing at every corner (40.6 to 45.0 degrees at commit
+26ba550).
 
 `make plots` runs the load-step, stability, PSRR, start-up and readout
 testbenches at tt, ss_cold and ff_hot without mismatch and draws the
