@@ -59,7 +59,8 @@ Findings of the plan
        3.6 V, sample 6, with 90 of 300 points under 45, on the extracted
        core. On the row with the buffer on, ``signoff sim ... stability
        --at tm1=0.9`` of the patched copy gave 40.6 to 45.0 degrees at the
-       three corners (commit 26ba550).
+       three corners (commit 26ba550), and the CI run at commit 4f18d5c
+       caught it there at 40.6 degrees (tt, 3.6 V).
    * - 4
      - Start-up ran VOUT towards VIN.
      - high

@@ -63,7 +63,7 @@ The planted faults are each caught in the run's `faults` group:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `cc2_to_gate` | CC2 returned to GATE, drawn and extracted again | phase margin, 40.3 degrees at tt, 3.6 V, sample 6 (later judged on the row with the test buffer on, see Running it) |
+| `cc2_to_gate` | CC2 returned to GATE, drawn and extracted again | phase margin, 40.3 degrees at tt, 3.6 V, sample 6; judged since commit 26ba550 on the row with the test buffer on, 40.6 degrees at tt, 3.6 V in the CI run at 4f18d5c |
 | `gate_capacitance_hertz` | the model bench reads GATE's capacitance with the frequency in hertz | model row, 98.7 to 110.6% |
 | `buf_on_from_tm0` | BUF_ON taken from TM0 in the RTL | logic testbench, 36 failures |
 | `cc2_plate_unwired` (core) | CC2's bottom plates left unwired in the layout | LVS |
@@ -314,7 +314,11 @@ cores each, and the compensation fault's 60 stability runs took 698 s of
 that. The fault is now judged on the row with the test buffer on (6 runs),
 which `signoff sim signoff/ldo.toml stability --at tm1=0.9` of the patched
 copy shows failing at every corner (40.6 to 45.0 degrees at commit
-26ba550).
+26ba550). With that, `.ci/run` took 1026 s (17 minutes) and 121 minutes of
+CPU time (121 min 2 s) at commit 4f18d5c: 799 s for the specification
+rows, 75 s for the three faults (the compensation fault caught at
+40.6 degrees, tt, 3.6 V, buffer on) and 116 s for the core's
+configuration, with every figure equal to the run at a416934.
 
 `make plots` runs the load-step, stability, PSRR, start-up and readout
 testbenches at tt, ss_cold and ff_hot without mismatch and draws the
