@@ -391,8 +391,18 @@ Control logic
   twice what an and2_1 is characterised for, so the flow drove each output
   with a buf_8, whose 0.3 ns fall kicked BUF_ONB to -80 mV at the TM 11 to
   00 edge. A buf_4 gave 3.643 V. Fix: a 10 kohm rppd in the test block
-  between each pin and its 600 fF, so the far end still ramps in some 6 ns
+  between each pin and its 600 fF, so the far end still ramps in 12 to 19 ns (10 to 90%)
   while the cell drives only the resistor and its wire (0.02 pF in the SDC).
   The flow then ends each output in a buf_1, and the bound is 3.624 V at
   ff_hot (``signoff sim signoff/ldo.toml function --corner
   tt,ss_cold,ff_hot``).
+
+Continuous integration
+----------------------
+
+- **CI took 28 minutes of its 30 at commit a416934.** The compensation
+  fault reran the 60 mismatch runs of the phase margin row, and signoff
+  runs the three planted faults side by side on two cores each, so that
+  fault alone took 698 s. Fix: the fault is judged on the row with the test
+  buffer on, six runs without mismatch, which it fails at every corner
+  (40.6 to 45.0 degrees). CI then took 17 minutes.

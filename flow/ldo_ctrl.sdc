@@ -13,7 +13,7 @@ set_output_delay 50 -clock vclk [all_outputs]
 # PIN LOADS
 # The pins' edges take 10 ns, beyond the Liberty tables, so the tables'
 # slowest edge stands in. Each output drives a 10 kohm rppd in the test block,
-# behind which about 600 fF and a level shifter slow the edge to some 6 ns,
+# behind which about 600 fF and a level shifter slow the edge to 12 to 19 ns,
 # so the cell sees the resistor's own capacitance and its wire.
 set_input_transition 2.5 [all_inputs]
 set_load 0.02 [all_outputs]

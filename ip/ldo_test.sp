@@ -28,12 +28,13 @@ XCKOFF VIN OFF VIN VIN sg13_hv_pmos w=12u l=6u       ; same, for the other node
 .subckt ldo_test VIN VOUT GND VFB ATEST ASENSE LOAD_ON BUF_ON ITN ITP ENA ENB
 
 * ENABLES
-* The logic's edges take under 1 ns. Behind an RC they take some 6 ns and
-* kick the latch and the switches that they drive far less, and the cell
-* that drives the pin sees only the resistor. A 600 fF load right on the pin
-* made the flow drive it with a buf_8, whose faster edge kicked harder.
-XRFL LOAD_ON LOAD_SLOW GND rppd w=1u l=38u             ; 10 kohm
-XCFL LOAD_SLOW GND cap_cmim w=20u l=20u                ; about 600 fF
+* The logic's edges take under 1 ns. Behind an RC of 6 ns they take 12 to
+* 19 ns from 10 to 90% and kick the latch and the switches that they drive
+* far less, and the cell that drives the pin sees only the resistor. A
+* 600 fF load right on the pin made the flow drive it with a buf_8, whose
+* faster edge kicked harder.
+XRFL LOAD_ON LOAD_SLOW GND rppd w=1u l=38u             ; 10 kohm, with XCFL 6 ns, well above the cell's edge and far below the load's 1 us ramp
+XCFL LOAD_SLOW GND cap_cmim w=20u l=20u                ; about 600 fF, sets the 6 ns with XRFL
 XRFB BUF_ON BUF_SLOW GND rppd w=1u l=38u               ; as XRFL
 XCFB BUF_SLOW GND cap_cmim w=20u l=20u                 ; as XCFL
 XSHIFTLOAD LOAD_SLOW LOAD_ONB LOAD_EN LOAD_DIS VIN VOUT GND ENA ENB ldo_test_shift

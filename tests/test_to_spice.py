@@ -9,7 +9,77 @@ import to_spice  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 VERILOG = (CASES / "routed_ldo_ctrl.v").read_text()
-SPEF = (CASES / "routed_ldo_ctrl.spef").read_text()
+# A small parasitics file in the flow's SPEF form, written for these tests
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "ldo_ctrl"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 enable
+*2 load
+*3 EN
+*4 TM0
+*5 TM1
+*6 LOAD_ON
+*7 BUF_ON
+*8 input1
+
+*PORTS
+EN I
+TM0 I
+TM1 I
+LOAD_ON O
+BUF_ON O
+
+*D_NET *1 0.00204
+*CONN
+*I *8:X O
+*I _0_:A I
+*CAP
+1 *1:1 0.00204
+*END
+
+*D_NET *2 0.00096
+*CONN
+*I _0_:X O
+*CAP
+1 *2:1 0.00096
+*END
+
+*D_NET *3 0.0031
+*CONN
+*P EN I
+*END
+
+*D_NET *4 0.00004
+*CONN
+*P TM0 I
+*END
+
+*D_NET *5 0.0015
+*CONN
+*P TM1 I
+*END
+
+*D_NET *6 0.00474
+*CONN
+*P LOAD_ON O
+*END
+
+*D_NET *7 0.012
+*CONN
+*P BUF_ON O
+*CAP
+1 *7:1 0.002
+2 *7:1 *6:1 0.01
+*END
+"""
 LIBRARY = (CASES / "stdcell_pins.spice").read_text()
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / to_spice.KIT_SPICE
 
@@ -112,7 +182,9 @@ def test_net_without_capacitance_fails():
 
 def test_missing_file_fails(tmp_path):
     out = tmp_path / "ldo_ctrl.sp"
-    code = to_spice.main([str(tmp_path / "none.v"), str(CASES / "routed_ldo_ctrl.spef"),
+    parasitics = tmp_path / "ldo_ctrl.spef"
+    parasitics.write_text(SPEF)
+    code = to_spice.main([str(tmp_path / "none.v"), str(parasitics),
                           "--library", str(CASES / "stdcell_pins.spice"), "--out", str(out)])
     assert code == 1
     assert not out.exists()

@@ -37,7 +37,8 @@ The pass device is an sg13_hv PMOS of 480 um / 0.45 um. The divider of six
 control logic (LOAD_ON = EN and TM0, BUF_ON = EN and TM1) is supplied from
 VOUT, and every test switch is held off in the VIN domain until the
 regulator is enabled. Each logic output reaches the test block's level
-shifters through 10 kohm and 600 fF, which slows its edge to some 6 ns.
+shifters through 10 kohm and 600 fF, which slows its edge to 12 to 19 ns
+(10 to 90%, in the function runs of the CI run at commit 02748e0).
 
 ## Pins
 
