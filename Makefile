@@ -6,7 +6,7 @@ REVIEW := design/review.toml
 BUILD := build/generated
 ROUTED := build/flow/results/ihp-sg13g2/ldo_ctrl/base
 
-.PHONY: all deps tools generated layout extract plot plots sim check test signoff pending review crossings clean
+.PHONY: all deps tools sim-tools generated layout extract plot plots sim check test signoff pending review crossings clean
 
 all: sim
 
@@ -14,11 +14,20 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Every tool the flow needs must be on the machine, since a missing one must stop the run
-tools:
-	@for tool in ngspice openvaf $(SIGNOFF) $(PYTHON) iverilog vvp yosys openroad; do \
+tools: sim-tools
+	@for tool in openvaf iverilog vvp yosys openroad; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing OpenROAD flow: FLOW_HOME=$(FLOW_HOME)"; exit 1; }
+
+# Tools of one function run
+# Every bench simulates the extracted core, so the run draws it with KLayout's
+# module and extracts it with Magic and netgen first.
+sim-tools:
+	@for tool in ngspice magic netgen $(SIGNOFF) $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models" || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
-	@test -f "$(FLOW_HOME)/Makefile" || { echo "missing OpenROAD flow: FLOW_HOME=$(FLOW_HOME)"; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/python" || { echo "missing kit PCells: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+	@$(PYTHON) -c "import klayout.db" || { echo "missing tool: the klayout module of $(PYTHON)"; exit 1; }
 
 # GENERATED FILES
 # The committed tables and netlists must be what their scripts make now.
@@ -49,7 +58,7 @@ plot: layout
 plots: deps tools extract
 	$(PYTHON) doc/plots.py
 
-sim: deps tools
+sim: deps sim-tools extract
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 test: deps

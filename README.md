@@ -289,17 +289,23 @@ The project needs these tools, which CI finds on the machine:
 - Python 3 with numpy, matplotlib, pytest and gdstk (`requirements.txt`,
   installed by the make targets), and KLayout's `klayout` module for the
   kit's PCells.
+- Magic and netgen, which extract the drawn core through `signoff extract`.
 - OpenVAF for the model, Icarus Verilog for the logic testbench, and Yosys,
   OpenROAD and the OpenROAD flow scripts (`$FLOW_HOME`) for the flow.
-  `make tools` stops when one is missing.
+  `make tools` stops when one is missing, and `make sim-tools` when one of
+  those that the function testbench needs is missing (ngspice, Magic, netgen,
+  `signoff`, Python with the `klayout` module, and the kit).
 
 Two commands do all the set-up on a fresh machine:
 
-- `make sim` runs the function testbench at tt.
+- `make sim` draws and extracts the core (`make extract`) and runs the
+  function testbench at tt, in about 40 s.
 - `make check` runs the unit tests, remakes the generated files and compares
   them with the committed ones, draws the core, prints `signoff/pending` and
   runs `signoff run signoff/ldo.toml` and then
-  `signoff run signoff/ldo_core.toml`. This is what CI runs (`.ci/run`).
+  `signoff run signoff/ldo_core.toml`.
+
+CI (`.ci/run`) runs `make sim` and then `make check` on its clean clone.
 
 On 8 cores `.ci/run` took 1687 s (28 minutes) at commit a416934, with
 146 minutes of CPU time (145 min 42 s, `user` of `time .ci/run`). The
