@@ -299,7 +299,7 @@ The project needs these tools, which CI finds on the machine:
 Two commands do all the set-up on a fresh machine:
 
 - `make sim` draws and extracts the core (`make extract`) and runs the
-  function testbench at tt, in about 40 s.
+  function testbench at tt.
 - `make check` runs the unit tests, remakes the generated files and compares
   them with the committed ones, draws the core, prints `signoff/pending` and
   runs `signoff run signoff/ldo.toml` and then
