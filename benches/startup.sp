@@ -27,11 +27,14 @@ CATEST atest 0 100p
 .control
 
 * ENABLE AFTER POWER-UP
-tran 10n 40u uic
+* The final level is the mean of a window 20 us after the one judged, so a
+* slow tail still moving at 40 us fails the row instead of setting its own
+* reference.
+tran 10n 80u uic
 write startup.raw
-meas tran vout_final find v(vout) at=40u
+meas tran vout_final avg v(vout) from=60u to=80u
 meas tran vout_before max v(vout) from=5u to=10u
-meas tran peak max v(vout) from=10u to=40u
+meas tran peak max v(vout) from=10u to=80u
 let late = abs(v(vout) - vout_final) / vout_final * 100
 meas tran late_error max late from=30u to=40u
 meas tran ibias_before find v(ibias) at=9.9u
