@@ -95,6 +95,19 @@ Start-up
   that the enabled state holds carries 0.25 uA. The bound fell to 3.621 V
   at ff_hot (``signoff sim signoff/ldo.toml function --corner ff_hot
   --samples 0``).
+- **A level shifter's latch PMOS saw 3.615 V with VIN at 3.6 V.** Judged
+  per device rather than by the spread of all nodes, the latch of the test
+  buffer's level shifter kicked its low node 15 mV under GND as the other
+  node fell by VIN: the weak PMOS whose gate is the low node couples about
+  1.5 fF of that fall into it. Fix: a 10 fF capacitor from each latch node
+  to the shifter input that moves the other way a few ns earlier (ON to IN,
+  OFF to INB), which cancels the kick; 5 fF left 7 mV. The latch's worst
+  device fell to 3.605 V, now from its high node 5 mV over VIN at disable.
+  Still open: the test load's gate 20 mV under GND at the TM0 edge (3.620 V
+  across the keeper switch XNKS) and ENXB of ldo_bias 16 mV over VIN at the
+  enable edge, so the row stays pending (``signoff sim signoff/ldo.toml
+  function --corner tt,ss_cold,ff_hot --samples 0``, the extracted core
+  at commit d1da2a3 with this change).
 - **The slow enables released IEN before VCN was up.** IEN rose to 2.2 V,
   VCP fell to 0.8 V and then kicked D2 in ldo_ea 60 to 140 mV above VIN, and
   in one version GATE fell to 0 V and VOUT went to VIN for 5 us. VCN comes

@@ -22,6 +22,12 @@ XCOFF OFF GND cparasitic c=3f
 * into a full CMOS one.
 XCKON VIN ON VIN VIN sg13_hv_pmos w=12u l=6u         ; about 320 fF against 1.5 fF of gate-drain from the falling node
 XCKOFF VIN OFF VIN VIN sg13_hv_pmos w=12u l=6u       ; same, for the other node
+* Crossed capacitors: as one latch node falls by VIN, the weak PMOS's channel
+* couples about 1.5 fF of it into the other, low node's gate and kicks it under
+* GND. The input of the same edge moves the other way a few ns earlier, so a
+* capacitor from each node to the input that falls with its partner cancels it.
+XCXON ON IN cap_cmim w=2.6u l=2.6u                     ; about 10 fF: 1.2 V of IN against about 1.5 fF of 3.6 V from OFF falling, with margin for the NMOS overlap on the same node; 5 fF left 7 mV
+XCXOFF OFF INB cap_cmim w=2.6u l=2.6u                  ; same, INB against ON falling
 .ends ldo_test_shift
 
 

@@ -83,28 +83,97 @@ def test_ac_file_fails(tmp_path):
         node_span.read_raw(raw)
 
 
+CASES = Path(__file__).resolve().parent / "cases" / "node_span"
+DEVICE_NAMES = ["time", "v(vin)", "v(in)", "v(out)", "v(x1.mid)"]
+DEVICE_KINDS = ["time", "voltage", "voltage", "voltage", "voltage"]
+# At 0 the PMOS sees 3.6 V from gate to drain; at 1 us 3.65 V from gate to source,
+# its gate 50 mV under ground; the resistor sees at most 3.0 V and C1 0.1 V.
+DEVICE_ROWS = [
+    [0.0, 3.6, 0.0, 3.6, 0.1],
+    [1e-6, 3.6, 3.0, -0.05, 0.0],
+]
+
+
+def run_script(folder, *arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=folder,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
+                          capture_output=True, text=True)
+
+
+def judged(tmp_path, rows, netlist="known.sp", names=DEVICE_NAMES, kinds=DEVICE_KINDS):
+    raw = tmp_path / "run.raw"
+    write_raw(raw, names, kinds, rows)
+    devices = node_span.flatten(*node_span.read_netlist(CASES / netlist))
+    return node_span.device_voltages(devices, *node_span.read_raw(raw))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_device_voltages_known_answer_in_either_order(tmp_path, order):
+    results = judged(tmp_path, DEVICE_ROWS[::order])
+    by_path = {path: (volts, time, pair) for volts, time, path, kind, pair in results}
+    assert set(by_path) == {"x1.xp", "x1.xr", "x1.c1"}
+    assert results[0][2] == "x1.xp"
+    assert by_path["x1.xp"][0] == pytest.approx(3.65)
+    assert by_path["x1.xp"][1] == pytest.approx(1e-6)
+    assert by_path["x1.xp"][2] == "g-s"
+    assert by_path["x1.xr"][0] == pytest.approx(3.0)
+    assert by_path["x1.c1"][0] == pytest.approx(0.1)
+
+
+def test_device_voltage_below_the_node_spread(tmp_path):
+    # The node spread takes out against vin (3.65 V) too, but so does the PMOS, so both agree here;
+    # the resistor's own figure stays its own.
+    results = judged(tmp_path, DEVICE_ROWS)
+    span, _ = node_span.node_span(*node_span.read_raw(tmp_path / "run.raw"))
+    assert span == pytest.approx(3.65)
+    assert max(volts for volts, *_ in results) <= span + 1e-12
+
+
+def test_missing_node_fails(tmp_path):
+    rows = [row[:4] for row in DEVICE_ROWS]
+    with pytest.raises(node_span.RawError, match="x1.mid"):
+        judged(tmp_path, rows, names=DEVICE_NAMES[:4], kinds=DEVICE_KINDS[:4])
+
+
+@pytest.mark.parametrize("netlist", ["unknown_device.sp", "wrong_port_count.sp", "unbalanced.sp"])
+def test_garbled_netlist_fails(netlist):
+    with pytest.raises(node_span.NetlistError):
+        node_span.flatten(*node_span.read_netlist(CASES / netlist))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(node_span.NetlistError):
+        node_span.read_netlist(tmp_path / "absent.sp")
+
+
 def test_missing_file_exits_nonzero(tmp_path):
-    result = subprocess.run([sys.executable, str(SCRIPT), "absent.raw"], cwd=tmp_path,
-                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
-                            capture_output=True, text=True)
+    result = run_script(tmp_path, "absent.raw", "absent.sp")
     assert result.returncode != 0
-    assert "device_voltage_bound_v" not in result.stdout
+    assert "device_voltage_v" not in result.stdout
+
+
+def test_missing_netlist_argument_exits_nonzero(tmp_path):
+    write_raw(tmp_path / "function.raw", DEVICE_NAMES, DEVICE_KINDS, DEVICE_ROWS)
+    result = run_script(tmp_path, "function.raw")
+    assert result.returncode != 0
+    assert "device_voltage_v" not in result.stdout
 
 
 def test_garbled_header_exits_nonzero(tmp_path):
     (tmp_path / "function.raw").write_text("Title: x\nNo. Variables: two\n")
-    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path,
-                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
-                            capture_output=True, text=True)
+    (tmp_path / "run.sp").write_text((CASES / "known.sp").read_text())
+    result = run_script(tmp_path, "function.raw", "run.sp")
     assert result.returncode != 0
 
 
 def test_prints_figure_lines(tmp_path):
-    write_raw(tmp_path / "function.raw", NAMES, KINDS, ROWS)
-    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=tmp_path,
-                            env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
-                            capture_output=True, text=True, check=True)
-    assert "device_voltage_bound_v = 3.6\n" in result.stdout
+    write_raw(tmp_path / "function.raw", DEVICE_NAMES, DEVICE_KINDS, DEVICE_ROWS)
+    (tmp_path / "run.sp").write_text((CASES / "known.sp").read_text())
+    result = run_script(tmp_path, "function.raw", "run.sp")
+    assert result.returncode == 0, result.stderr
+    assert "device_voltage_v = 3.65\n" in result.stdout
+    assert "node_spread_v = 3.65\n" in result.stdout
+    assert "x1.xp (sg13_hv_pmos) g-s" in result.stdout
 
 
 def test_model_internal_nodes_are_left_out(tmp_path):
