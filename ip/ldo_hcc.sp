@@ -1,5 +1,5 @@
 .subckt ldo_hcc VOUT CBN CBP
-* Split as gm(MNC)/CC1 = gm(MPC)/CC2, 305 uS against 230 uS at tt
+* Split as (gm+gmb)(MNC)/CC1 = (gm+gmb)(MPC)/CC2, 366 uS against 326 uS at tt
 * Units of 8.46 x 8.46 um, 108.7 fF each from the kit's typical area and edge terms
 * CC1, 9 units, 0.978 pF
 XCC1_1 VOUT CBN cap_cmim w=8.46u l=8.46u
@@ -11,7 +11,7 @@ XCC1_6 VOUT CBN cap_cmim w=8.46u l=8.46u
 XCC1_7 VOUT CBN cap_cmim w=8.46u l=8.46u
 XCC1_8 VOUT CBN cap_cmim w=8.46u l=8.46u
 XCC1_9 VOUT CBN cap_cmim w=8.46u l=8.46u
-* CC2, 7 units, 0.761 pF
+* CC2, 8 units, 0.870 pF
 XCC2_1 VOUT CBP cap_cmim w=8.46u l=8.46u
 XCC2_2 VOUT CBP cap_cmim w=8.46u l=8.46u
 XCC2_3 VOUT CBP cap_cmim w=8.46u l=8.46u
@@ -19,4 +19,5 @@ XCC2_4 VOUT CBP cap_cmim w=8.46u l=8.46u
 XCC2_5 VOUT CBP cap_cmim w=8.46u l=8.46u
 XCC2_6 VOUT CBP cap_cmim w=8.46u l=8.46u
 XCC2_7 VOUT CBP cap_cmim w=8.46u l=8.46u
+XCC2_8 VOUT CBP cap_cmim w=8.46u l=8.46u
 .ends ldo_hcc

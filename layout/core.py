@@ -37,17 +37,22 @@ GROUPS = {
                     devices={"1": "XMS1", "2": "XMS2", "U": "XMPU", "P": "XMSP"}, rows=["12UUPP"]),
 }
 
-# Resistors stand upright in one row, each letter a unit of the group's width
-# and length (um) in parallel with the device's other units. Dummy units at
-# both ends have both heads on GND.
+# Resistors stand upright in one row, each letter a unit of the group's kind,
+# width and length (um) in parallel with the device's other units. Dummy units
+# at both ends have both heads on GND.
 RESISTORS = {
-    "degeneration": dict(width=2.0, length=114.0, dummies=1, devices={"F": "XRNF", "D": "XRND"}, row="FDDF"),
-    "cascode_bias": dict(width=0.5, length=80.0, dummies=0, devices={"C": "XRCB"}, row="C"),
+    "degeneration": dict(kind="rppd", width=2.0, length=114.0, dummies=1, devices={"F": "XRNF", "D": "XRND"},
+                         row="FDDF"),
+    "cascode_bias": dict(kind="rppd", width=0.5, length=80.0, dummies=0, devices={"C": "XRCB"}, row="C"),
+    "filter": dict(kind="rhigh", width=0.5, length=92.0, dummies=0, devices={"1": "XRF1", "2": "XRF2"}, row="12"),
 }
 
 # Compensation units (side in um), top row first
 CAPACITORS = dict(side=8.46, devices={"N": "XCC1", "P": "XCC2"},
-                  rows=["NNNN", "NNNN", "NPPP", "PPPP"])
+                  rows=["NNNNNN", "NNNPPP", "PPPPP"])
+
+# The cascode filter's capacitor, its top plate on the filter node
+FILTER_CAPACITOR = "XCF"
 
 # Floor rows from the bottom, each a list of (group, row of the group) from the left
 FLOOR = [
@@ -62,7 +67,7 @@ FLOOR = [
 
 # Channel buses from the left, and the pins that leave theirs at the bottom edge
 BUSES = ["GND", "VIN", "TAIL", "NB", "PB", "VCN", "VCP", "D1", "D2", "D3", "P1", "P2", "P3",
-         "NF", "ND", "SF", "SD", "NCB", "PR", "IEN", "IEP", "ENA", "ENB", "INP", "INN", "GATE", "CBP", "CBN"]
+         "NF", "ND", "SF", "SD", "NCB", "PR", "VCPM", "VCPF", "IEN", "IEP", "ENA", "ENB", "INP", "INN", "GATE", "CBP", "CBN"]
 PINS = ["INP", "INN", "IEN", "IEP", "ENA", "ENB"]
 SUPPLIES = ["GND", "VIN"]
 
@@ -77,7 +82,7 @@ OUTPUT = "build/gds/ldo_core.gds"
 # LAYERS
 ACTIV, GATPOLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
 VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
-TOPMETAL1, NWELL, THICKOX = (126, 0), (31, 0), (44, 0)
+TOPMETAL1, TOPVIA1, NWELL, THICKOX = (126, 0), (125, 0), (31, 0), (44, 0)
 PIN, LABEL = 2, 25
 
 # PITCHES AND WIDTHS
@@ -205,8 +210,8 @@ def check(instances):
         for letter, instance in group["devices"].items():
             (plus, minus, bulk), model, params = instances[instance]
             width = group["width"] * group["row"].count(letter)
-            if model != "rppd" or bulk != "GND":
-                errors.append(f"{instance} is not an rppd on GND")
+            if model != group["kind"] or bulk != "GND":
+                errors.append(f"{instance} is not an {group['kind']} on GND")
             if abs(width - microns(params["w"])) > 1e-6:
                 errors.append(f"{instance} is {width} um wide in {name}")
             if abs(group["length"] - microns(params["l"])) > 1e-6:
@@ -215,6 +220,7 @@ def check(instances):
                 errors.append(f"{instance} is bent in the schematic but drawn straight")
     drawn = {name for group in [*GROUPS.values(), *RESISTORS.values()] for name in group["devices"].values()}
     drawn |= {name for name in instances if name.split("_")[0] in CAPACITORS["devices"].values()}
+    drawn.add(FILTER_CAPACITOR)
     missing = set(instances) - drawn
     if missing:
         errors.append(f"not placed: {sorted(missing)}")
@@ -410,11 +416,38 @@ def draw_capacitors(layout, instances, left, bottom, buses, spans):
             spans[net].append(y + middle + offset)
 
     # top plates to VOUT on the right edge
-    letter, x, y = grid[len(rows) - 1, len(rows[0]) - 1]
+    letter, x, y = grid[len(rows) - 1, len(rows[-1]) - 1]
     edge = x + side + ring + 3.0
     layout.rect(TOPMETAL1, x + side - inset, y + middle - 1.0, edge, y + middle + 1.0)
     layout.pin(TOPMETAL1, "VOUT", edge - 2.0, y + middle - 1.0, edge, y + middle + 1.0)
     return edge, bottom + len(rows) * pitch
+
+
+def draw_filter_capacitor(layout, instances, left, bottom, buses, spans):
+    """One plate pair, the bottom plate on its net's bus by Metal5, the top plate by TopMetal1."""
+    (top_net, bottom_net), model, params = instances[FILTER_CAPACITOR]
+    assert model == "cap_cmim", FILTER_CAPACITOR
+    side = microns(params["w"])
+    unit = device(layout, "cmim", {"w": f"{side:.3f}u", "l": f"{microns(params['l']):.3f}u"})
+    inset = unit.boxes[TOPMETAL1][0][0]
+    ring = -unit.boxes[METAL5][0][0]
+    x, y = left + ring, bottom + ring
+    layout.place(unit, x, y)
+    lower, upper = y + side / 4, y + 3 * side / 4
+
+    layout.rect(METAL5, buses[bottom_net] - 0.5, lower - 1.0, x, lower + 1.0)
+    for offset in (-0.5, 0.0, 0.5):
+        via_stack(layout, buses[bottom_net], lower + offset)
+        spans[bottom_net].append(lower + offset)
+
+    # TopVia1 lands on a Metal5 pad over the bus, clear of the bottom plate's strap
+    bus = buses[top_net]
+    layout.rect(TOPMETAL1, bus - 1.0, upper - 1.0, x + inset + 2.0, upper + 1.0)
+    layout.square(METAL5, bus, upper, 1.0)
+    layout.square(TOPVIA1, bus, upper, 0.42)
+    via_stack(layout, bus, upper)
+    spans[top_net].append(upper)
+    return x + side + ring, y + microns(params["l"]) + ring + CAP_GAP
 
 
 # RESISTORS
@@ -433,13 +466,13 @@ def head_vias(layout, x0, x1, y):
 
 
 def draw_resistors(layout, instances, left, bottom, buses, spans):
-    """Upright rppd units between two substrate taps. Each net leaves on Metal4."""
+    """Upright units between two substrate taps. Each net leaves on Metal4."""
     stripes, x = [], left + 1.0 + GROUP_SPACE
     for group in RESISTORS.values():
         dummies = [None] * group["dummies"]
         for letter in dummies + list(group["row"]) + dummies:
             instance = group["devices"][letter] if letter else None
-            unit = device(layout, "rppd", {"w": f"{group['width']:.3f}u", "l": f"{group['length']:.3f}u"})
+            unit = device(layout, group["kind"], {"w": f"{group['width']:.3f}u", "l": f"{group['length']:.3f}u"})
             stripes.append((instance, unit, x))
             x += group["width"] + RESISTOR_SPACE
         x += GROUP_SPACE - RESISTOR_SPACE
@@ -520,6 +553,8 @@ def build():
     spans = {net: [] for net in BUSES}
     gate_exit = STRAP + 1.2
     right, caps_top = draw_capacitors(layout, instances, x + 3.0, gate_exit + 1.9, buses, spans)
+    filter_right, caps_top = draw_filter_capacitor(layout, instances, x + 3.0, caps_top, buses, spans)
+    right = max(right, filter_right)
     resistors_right, resistors_top = draw_resistors(layout, instances, x + 3.0, caps_top, buses, spans)
     right = max(right, resistors_right + 1.0)
     top = max(rows_top, resistors_top) + 1.0 + STRAP
