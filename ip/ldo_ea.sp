@@ -24,24 +24,24 @@ XCF VCPF GND cap_cmim w=36u l=36u                      ; 2 pF
 XMT TAIL IEN GND GND sg13_hv_nmos w=14.4u l=2u ng=16   ; 4 uA, saturated down to a 0.19 V tail at ss -40 C, 1.6 V
 XM1 D1 INP TAIL GND sg13_hv_nmos w=16u l=4u ng=4       ; 64 um2, gm/ID 14, gm sets the light-load crossover
 XM2 D2 INN TAIL GND sg13_hv_nmos w=16u l=4u ng=4
-XMP1 P1 D1 VIN VIN sg13_hv_pmos w=16u l=1u ng=4        ; diode loads keep stage 1 wideband
+XMP1 P1 D1 VIN VIN sg13_hv_pmos w=8u l=2u ng=4         ; diode loads at L = 2 um, a lower gm/ID for less noise
 XMP1C D1 VCP P1 VIN sg13_hv_pmos w=10u l=0.5u ng=2
-XMP2 P2 D2 VIN VIN sg13_hv_pmos w=16u l=1u ng=4
+XMP2 P2 D2 VIN VIN sg13_hv_pmos w=8u l=2u ng=4
 XMP2C D2 VCP P2 VIN sg13_hv_pmos w=10u l=0.5u ng=2     ; cascoded diodes copy at the output's VSD
 
 * NMOS-SIDE MIRROR
-XMP3 P3 D1 VIN VIN sg13_hv_pmos w=16u l=1u ng=4
+XMP3 P3 D1 VIN VIN sg13_hv_pmos w=8u l=2u ng=4
 XMP3C D3 VCP P3 VIN sg13_hv_pmos w=10u l=0.5u ng=2     ; keeps the copy of M1's current independent of VIN
 XMN3 D3 D3 GND GND sg13_hv_nmos w=3.6u l=4u ng=4       ; plain diode, a cascode here overshot at turn-on; gm/ID 8 for matching
 
 * OUTPUT BRANCH
-XMPO CBP D2 VIN VIN sg13_hv_pmos w=16u l=1u ng=4       ; B = 1
+XMPO CBP D2 VIN VIN sg13_hv_pmos w=12u l=2u ng=6       ; B = 1.5, the fixed devices' noise at the input falls as 1/B
 XMPF CBP IEP VIN VIN sg13_hv_pmos w=200u l=3.5u ng=20  ; fixed 14 uA, 700 um2 for 0.2% sigma at VSD 0.17 V
 XMPC GATE VCPF CBP VIN sg13_hv_pmos w=48u l=0.5u ng=8  ; PMOS current buffer, gm 230 uS at 16 uA
 XMNC GATE VCN CBN GND sg13_hv_nmos w=24u l=0.5u ng=4   ; NMOS current buffer, gm 305 uS at 16 uA
 XMNF CBN NF SF GND sg13_hv_nmos w=250u l=8u ng=20      ; copy of XMPR, 2000 um2 for 0.2% sigma
 XRNF SF GND GND rppd w=4u l=114u                       ; 7.5 kohm, gm*R of 1.5 makes the sink 2.5 times less sensitive to VT
-XMNO CBN D3 GND GND sg13_hv_nmos w=3.6u l=4u ng=4      ; B = 1
+XMNO CBN D3 GND GND sg13_hv_nmos w=5.4u l=4u ng=6      ; B = 1.5
 
 * FIXED SINK REFERENCE
 * The sink is a copy of a replica of XMPF rather than of IEN, so the two 14 uA

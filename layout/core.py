@@ -16,7 +16,7 @@ GROUPS = {
     "nbias": dict(finger=0.9, length=2.0, dummies=1, devices={"B": "XMNB", "T": "XMT", "C": "XMNCS"},
                   rows=["BTBCTBBTCBTB", "TBCBTCTBCBT"]),
     "nmirror": dict(finger=0.9, length=4.0, dummies=1, devices={"D": "XMN3", "O": "XMNO"},
-                    rows=["DOOD"]),
+                    rows=["DOOOD"]),
     "ncascode": dict(finger=6.0, length=0.5, dummies=0, devices={"C": "XMNC", "R": "XMNDC"},
                      rows=["CCRR"]),
     "nbias_cascode": dict(finger=2.0, length=0.5, dummies=0, devices={"C": "XMNBC"}, rows=["C"]),
@@ -25,8 +25,8 @@ GROUPS = {
                     devices={"I": "XMSN", "D": "XMS3", "F": "XMSF", "C": "XMSN2"}, rows=["IDFC"]),
     "source": dict(finger=10.0, length=3.5, dummies=1, devices={"F": "XMPF", "R": "XMPR"},
                    rows=["FRFRFRFRFR", "RFRFRFRFRF"]),
-    "load": dict(finger=4.0, length=1.0, dummies=1,
-                 devices={"1": "XMP1", "2": "XMP2", "3": "XMP3", "O": "XMPO"}, rows=["123OO321"]),
+    "load": dict(finger=2.0, length=2.0, dummies=1,
+                 devices={"1": "XMP1", "2": "XMP2", "3": "XMP3", "O": "XMPO"}, rows=["123OOO321"]),
     "pbias": dict(finger=4.0, length=1.0, dummies=1, devices={"B": "XMPB", "C": "XMPCS"}, rows=["BCB"]),
     "pcascode": dict(finger=6.0, length=0.5, dummies=0, devices={"C": "XMPC", "R": "XMPRC"},
                      rows=["CCCCRRRR"]),
@@ -49,7 +49,7 @@ RESISTORS = {
 
 # Compensation units (side in um), top row first
 CAPACITORS = dict(side=8.46, devices={"N": "XCC1", "P": "XCC2"},
-                  rows=["NNNNNN", "NNNPPP", "PPPPP"])
+                  rows=["NNNNNNN", "NNNNPPP", "PPPPPPP"])
 
 # The cascode filter's capacitor, its top plate on the filter node
 FILTER_CAPACITOR = "XCF"
