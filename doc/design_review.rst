@@ -391,3 +391,118 @@ mismatch. Three attempts are recorded.
 
 The output accuracy rows are met, so the 60 dB figure stays in
 ``signoff/pending`` as the design review's own item.
+
+Review of the cascode filter
+----------------------------
+
+PSRR at 1 MHz was 12.4 to 13.7 dB, because VCP, the gate bias of the
+PMOS current buffer XMPC, follows VIN at every frequency. Above the loop's
+crossover GATE is then held to VOUT while VIN moves, so VIN's ripple lands
+on the pass device's VSG. The change puts a low-pass filter between VCP
+and the gates of XMPC and its replica XMPRC (XRF1 and XRF2 in rhigh, about
+500 kohm in all, and XCF, a 2 pF cap_cmim to GND). Above the filter's pole
+XMPC's gate stays still, CBP can no longer follow VIN through CC2, and the
+ripple that XMPF and XMPO carry flows through XMPC into GATE, so GATE
+follows VIN. There is no new pass device and no follower in the gate path,
+the filter carries no current, and XMPU still pulls GATE itself to VIN when
+disabled. The same change splits CC1 and CC2 by gm + gmb at the buffers'
+sources (CC2 from 7 to 8 units).
+
+The plan was read by one reviewer who had the specification and the plan
+only. The reviewer ran an ngspice model of the PMOS half of the output
+branch with sizes of their own, and XRF with XCF alone, but no loop or
+mismatch run. In that model the gain comes mostly from taking VIN's ripple
+off CC2 rather than from the output resistance of XMPF and XMPO. Its
+filter pole is 136 kHz at typical, 85 kHz at wcs and -40 C, and 254 kHz at
+bcs and 125 C. "Extracted core" below is ``signoff sim signoff/ldo.toml
+BENCH --samples 0`` on the drawn core at commit a3067a3, with the other
+blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Test or run
+     - Result
+   * - P6
+     - Wiring or junction capacitance from CBP to VIN, IEP or D2 adds to
+       the ripple current into GATE directly, so the schematic's figure
+       can fall below 20 dB once drawn.
+     - medium
+     - ``signoff sim signoff/ldo.toml psrr --corner tt,ss_cold,ff_hot
+       --at vdd=1.8,3.6 --samples 10``, extracted core. Coupling
+       capacitances read from the extracted netlist.
+     - 22.3 to 24.9 dB at 1 MHz over the 60 runs, against 12.4 to 13.7 dB
+       before. CBP couples 32 fF to VIN, 8.5 fF to IEP and 0.7 fF to D2.
+   * - P7
+     - At enable XMPC stays off until VCPF has fallen by about a threshold,
+       up to 2.6 us at wcs and -40 C, while the NMOS buffer alone pulls
+       GATE down and VOUT may pass 1.32 V at 0 mA and 3.6 V.
+     - high
+     - Start-up bench (enable at 0 mA, VIN 3.6 V, and IBIAS 10 us late),
+       extracted core. ss_cold has wcs resistors, ff_hot bcs.
+     - Peak 1.241, 1.249 and 1.223 V at tt, ss_cold and ff_hot, and 1.253 V
+       with IBIAS late (ss_cold). Within 2% of final from 20 us, with a
+       late error under 0.0002%. Not a risk in the circuit because VCP
+       and VCPF are both held at VIN while disabled and fall together
+       with the bias.
+   * - P8
+     - VCPF is a high-impedance node near the crossover, and the buffers'
+       gm ratio moves with load and corner, so the phase margin at 0 mA
+       (52.7 degrees worst before) can fall.
+     - high
+     - ``signoff sim signoff/ldo.toml stability --at vdd=1.6,1.8,3.6
+       --samples 0``, 0 to 3 mA with the test buffer on, extracted core.
+       The sf and fs corners are not among the project's corners and
+       were not run.
+     - Worst 56.0 degrees (tt, VIN 1.6 V), against 52.7 degrees before.
+   * - P9
+     - Fast VIN steps and TM edges take CBP away from VIN faster than the
+       filter can follow, so XMPF and XMPO may leave saturation.
+     - medium
+     - Function bench (every TM edge), extracted core. VIN steps with
+       1 us edges were not run, since no bench of the project makes them.
+     - Highest VOUT within 10 us of a TM edge 1.265 V (ff_hot), lowest
+       1.162 V.
+   * - P10
+     - XRF's noise, about 95 nV/rtHz on VCPF below the pole, reaches GATE
+       through CC2.
+     - low
+     - Noise bench at tt, and the same deck with the ``.noise`` summary of
+       every device's share from 100 Hz to 1 MHz, extracted core.
+     - XRF1 and XRF2 give under 0.05% of the output noise power. The
+       output noise is 160.1 uVrms at tt, against 161.4 uVrms before.
+   * - P11
+     - PSRR peaking between 1 and 10 MHz.
+     - low
+     - PSRR bench swept to 10 MHz at 3 mA, three corners, extracted core
+       (the datasheet's PSRR curve).
+     - See the datasheet's PSRR curve and its run.
+   * - P12
+     - In a fast VIN ramp with EN high XMPC's gate lags near GND and its
+       VSG approaches VIN.
+     - low
+     - Device-voltage row through the function run, extracted core. A
+       1 us VIN ramp with EN high was not run.
+     - Worst device 3.620 V at ff_hot as before (the test load's keeper
+       switch). No device of ldo_ea is among the five worst.
+   * - P13
+     - VCPF is high impedance, so its wiring must keep clear of GATE and
+       VIN, and XCF's Metal5 plate must be on GND.
+     - low
+     - Extracted netlist of the drawn core.
+     - XCF's Metal5 plate is on GND. VCPF couples 1.2 fF to GATE, 11.8 fF
+       to VIN and 11.5 fF to ENA, against its 2 pF.
+
+The split of CC1 and CC2 by gm + gmb was run on the schematic core without
+the filter, before and after (``signoff sim signoff/ldo.toml stability
+loadstep fast_loadstep --samples 0 --schematic``). The worst phase margin
+moved from 55.4 to 55.0 degrees at tt and from 56.6 to 57.5 degrees at
+ff_hot. The ss_cold stability runs with CC2 at eight units and
+no filter did not converge ("Too many iterations without convergence"
+twice), so that corner has no figure. The load-step undershoot moved
+from 23.3 to 22.5 mV at tt and from 31.4 to 30.3 mV at ff_hot, and the
+fast load step's excursion from 110.9 to 108.4 mV at ff_hot, VIN 1.6 V.
