@@ -209,7 +209,8 @@ Cases from the second reading
        its extracted netlist with ``ldo_pass`` and ``ldo_cout`` in place,
        comes with the drawn core.
      - ``signoff/ldo_core.toml`` runs the load step on the extracted core
-       with ldo_pass and ldo_cout in place (SIGNOFF PASS in the CI run), and
+       with ldo_pass and ldo_cout in place (SIGNOFF PASS in the CI run at
+       commit a416934), and
        the core's layout key in ``signoff/ldo.toml`` puts its extracted
        netlist into every bench of the models configuration, stability
        included.
@@ -240,9 +241,9 @@ The landed first build was read again as a design review reads it, with
 its waveforms and the crossing corners. Each finding below has its fix and
 the run that covers it. "CI run" is the ``signoff run`` of both
 configurations by ``.ci/run`` on a clean clone at commit c5c7892, on the
-extracted core, unless another commit is named. The README's table is from
-the same run at commit a1fc222, whose only circuit change is the shielded
-D3 tracks (R3).
+extracted core, unless another commit is named. The README's and the
+datasheet's tables, the drawn core's among them, are from the CI run at
+commit a416934.
 
 .. list-table::
    :header-rows: 1

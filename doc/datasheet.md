@@ -194,7 +194,7 @@ ATEST - VFB with TM = 10 into 10 kohm and 100 pF, as the readout bench sees
 it at its operating point (`signoff sim signoff/ldo.toml readout --corner
 tt,ss_cold,ff_hot --samples 0 --at vdd=1.6,2,2.4,2.8,3.3,3.6`). Without
 mismatch the error is 22 to 39 uV. The readout row of the table, with
-mismatch, spans -2.75 to 2.89 mV at 3 sigma.
+mismatch, spans -3.44 to 3.22 mV at 3 sigma (`.ci/run`, commit a416934).
 
 ## Test modes
 
@@ -241,7 +241,7 @@ quiescent testbench.
 The error amplifier and compensation core (`ldo_core`) is drawn by
 `layout/core.py` from the kit's PCells and measures 187.5 x 195.1 um
 (36574 um2). From `signoff run signoff/ldo_core.toml` in the CI run at
-commit a1fc222, its layout has no DRC violation against the kit's KLayout
+commit a416934, its layout has no DRC violation against the kit's KLayout
 main and extra rules, matches its schematic in LVS (55 devices, 10 ports),
 and carries 2597 fF of extracted wiring capacitance. The pass device, the
 100 pF and the other blocks are not drawn yet.
