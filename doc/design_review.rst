@@ -86,8 +86,13 @@ Findings of the plan
        prints ``gate_min_v``.
      - 3.97 mA at ss -40 C and 4.50 mA at ss 125 C (ngspice DC run of the
        device at W = 480 um). ``gate_min_v`` is 0.46 V at ss_cold, 3 mA,
-       1.6 V (``signoff sim``, no mismatch). The crossing ss 125 C, 1.6 V is
-       in ``make crossings``, which has not been run yet.
+       1.6 V (``signoff sim``, no mismatch). Lowest GATE over the sweep
+       of VIN 1.6 to 3.6 V and 0 to 3 mA, extracted core at commit ada1441,
+       no mismatch: 0.530 V at ss_hot (ss, 125 C, 1.6 V; ``signoff sim
+       design/review.toml accuracy --corner ss_hot --samples 0``) and
+       0.463 V at ss_cold (``signoff sim signoff/ldo.toml accuracy --corner
+       ss_cold --samples 0``), both above the 0.4 V that the pass device
+       was sized for.
    * - 6
      - Light-load leakage judged at the wrong gate voltage.
      - medium
@@ -392,3 +397,112 @@ mismatch. Three attempts are recorded.
 
 The output accuracy rows are met, so the 60 dB figure stays in
 ``signoff/pending`` as the design review's own item.
+
+Findings of the third build
+---------------------------
+
+The landed third build (drawn and extracted core, Verilog-A model, control
+logic through its flow, datasheet) was read again as a design review reads
+it. Each finding below has its fix and the run that covers it. Runs named
+``signoff sim`` are without mismatch, on the extracted core, at the commit
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - T1
+     - Only one planted fault is in a circuit: ``gate_capacitance_hertz``
+       patches the model bench, and no circuit fault runs through the
+       model bench.
+     - high
+     - Own row ``model_undershoot_mv``: the model's own undershoot
+       (``model.undershoot_model_mv``) at most 150 mV at tt, ss_cold and
+       ff_hot. Planted circuit fault ``ien_width_as_current``: the lower
+       device of IEN's source in ``ldo_bias`` (XPE1) typed 5u wide, the
+       current of its comment, in place of 20u. Chosen from runs of
+       patched copies, since a third of ``ldo_cout``'s units does not
+       raise the undershoot.
+     - ``signoff sim signoff/ldo.toml model loadstep --corner
+       tt,ss_cold,ff_hot --samples 0 -j 3`` on a copy with the patch
+       (run folder ``build/t1``) and on the design (``build/t1_clean``),
+       circuits of commit 47a0bda, the slips not kept with ``--at
+       vdd=1.6,3.6`` as well; the fault alone with ``signoff run
+       --only faults -j 3`` on a test configuration in ``build/`` that
+       holds only the model bench, this row and this fault.
+     - With the fault, model 57.8, 56.9 and 157.6 mV and transistors
+       (loadstep bench) 81.3, 54.7 and 783.6 mV at tt, ss_cold and ff_hot.
+       At ff_hot VOUT sits at 2.456 V at 0.1 mA in the transistors and at
+       1.427 V in the model, so the model follows the slip but not all of
+       its size (model row 79.9%). Caught at ff_hot only, 7.6 mV over the
+       limit, in 62 s. Without it, model 26.6, 22.6 and 37.3 mV,
+       transistors 27.1, 23.3 and 36.6 mV. Slips not kept: 9 of
+       ``ldo_cout``'s 27 units, model 20.3 to 35.2 mV and transistors
+       20.8 to 34.7 mV at 1.6 and 3.6 V (22.3 to 37.9 mV without the
+       slip); 3 units (13.2 pF in the model at tt), 19.9 to 34.2 and 20.3
+       to 33.8 mV; units 500 um wide, model at most 45.0 mV; IEN's source
+       at half width, model at most 50.3 mV; the PMOS reference diode four
+       times as wide, at most 60.9 mV. Narrower IEN sources (2u, 4u), a
+       long or narrow IEP sink, a divider tap one unit low and a narrow or
+       long pass device sent VOUT towards VIN or stopped the model bench at
+       a corner, which is no catch.
+   * - T2
+     - ``make sim``, the README's main command, fails on a fresh clone: the
+       extracted core is not built, and it asks for the flow's tools.
+     - high
+     - ``make sim`` builds the extracted core that it needs and checks only
+       the tools that it uses; ``.ci/run`` runs ``make sim`` before ``make
+       check``.
+     - Commits 8dc002d and 72ba20c; ``.ci/run``.
+     - Tested on a fresh clone with an empty HOME.
+   * - T3
+     - The CC1/CC2 split ignores body effect: the buffers' sources conduct
+       gm + gmb, 366 and 326 uS at tt, not the 305 and 230 uS used.
+     - medium
+     - Split by gm + gmb at the buffers' sources.
+     - ``stability``, ``loadstep``.
+     - Made in this build; its runs are to follow.
+   * - T4
+     - The start-up settling row took its final level at 40 us, the end of
+       the window that it judges.
+     - medium
+     - Final level is the average of VOUT from 60 to 80 us, with the
+       transient to 80 us; row and limit unchanged.
+     - ``startup``, commit d1da2a3.
+     - Late error 3.2e-5, 3.65e-6, 9.26e-6 and 3.75e-5% at tt, ff_hot,
+       VIN 1.6 V and VIN 3.6 V; final level 1.1978, 1.2008, 1.1993 and
+       1.2039 V.
+   * - T5
+     - Document figures that did not match their runs: the datasheet's
+       readout prose, the run credited for the drawn core, and finding 5's
+       gate level at ss_hot.
+     - low
+     - Text from the run of the tables.
+     - Datasheet, README, this table; ``signoff sim design/review.toml
+       accuracy --corner ss_hot --samples 0``.
+     - The readout prose gives -3.44 to 3.22 mV, as the table (CI run at
+       commit a416934). The drawn core's results are credited to the CI
+       run at commit a416934 in the README, the datasheet and this file.
+       Finding 5 gives 0.530 V at ss_hot and 0.463 V at ss_cold (commit
+       ada1441).
+   * - T6
+     - The device-voltage figure counted node pairs that no device spans;
+       a level-shifter latch PMOS saw 3.615 V at ff_hot.
+     - medium
+     - Each device's own largest terminal-to-terminal voltage, from the
+       function run and its netlist, with the node spread beside it.
+       Crossed cancelling capacitors of about 10 fF in ``ldo_test``'s
+       latch (ON to IN, OFF to INB).
+     - ``signoff sim signoff/ldo.toml function --corner tt,ss_cold,ff_hot
+       --samples 0``, commit 47a0bda; ``doc/failures.rst``.
+     - The latch fell from 3.615 to 3.605 V. The row is still missed, at
+       3.620 V at ff_hot: the test load's keeper switch XNKS, gate to
+       drain, as the load gate kicks 20 mV under GND at the TM0 edge
+       (ENXB of ``ldo_bias`` 16 mV over VIN at the enable edge gives
+       3.616 V). It stays in ``signoff/pending``.

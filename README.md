@@ -65,6 +65,7 @@ The planted faults are each caught in the run's `faults` group:
 |---|---|---|
 | `cc2_to_gate` | CC2 returned to GATE, drawn and extracted again | phase margin, 40.3 degrees at tt, 3.6 V, sample 6; judged since commit 26ba550 on the row with the test buffer on, 40.6 degrees at tt, 3.6 V in the CI run at 4f18d5c |
 | `gate_capacitance_hertz` | the model bench reads GATE's capacitance with the frequency in hertz | model row, 98.7 to 110.6% |
+| `ien_width_as_current` | the lower device of IEN's source in ldo_bias typed 5u wide, the current of its comment, in place of 20u | the model's own undershoot row, 157.6 mV at ff_hot against 150 mV (a run of this fault alone at ada1441, not yet in a CI run) |
 | `buf_on_from_tm0` | BUF_ON taken from TM0 in the RTL | logic testbench, 36 failures |
 | `cc2_plate_unwired` (core) | CC2's bottom plates left unwired in the layout | LVS |
 
@@ -256,7 +257,11 @@ loadstep bench, with its own sources, windows and measures, on the model and
 on the transistors, and prints `undershoot_error_pct` with both undershoots
 and the DC levels beside it. The planted fault
 `tests/faults/gate_capacitance_hertz.patch` reads GATE's capacitance with
-the frequency in hertz and must fail the model row.
+the frequency in hertz and must fail the model row. The own row
+`model_undershoot_mv` judges the model's own undershoot against the
+specification's 150 mV, and the circuit fault
+`tests/faults/ien_width_as_current.patch`, a slip in ldo_bias that the
+model's block runs follow, must fail it.
 
 ## Control logic
 
