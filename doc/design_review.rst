@@ -474,10 +474,12 @@ named.
      - medium
      - Final level is the average of VOUT from 60 to 80 us, with the
        transient to 80 us; row and limit unchanged.
-     - ``startup``, commit d1da2a3.
-     - Late error 3.2e-5, 3.65e-6, 9.26e-6 and 3.75e-5% at tt, ff_hot,
-       VIN 1.6 V and VIN 3.6 V; final level 1.1978, 1.2008, 1.1993 and
-       1.2039 V.
+     - ``startup``, commit d1da2a3; ``signoff sim signoff/ldo.toml startup
+       --corner tt,ff_hot --samples 0 --at vdd=1.6`` and the same at
+       ``vdd=3.6``, commit 895e85a.
+     - Late error 3.2e-5% at tt, 1.6 V; 3.65e-6% at tt, 3.6 V; 9.26e-6% at
+       ff_hot, 1.6 V; 3.75e-5% at ff_hot, 3.6 V. Final level 1.1978,
+       1.2008, 1.1993 and 1.2039 V in the same order.
    * - T5
      - Document figures that did not match their runs: the datasheet's
        readout prose, the run credited for the drawn core, and finding 5's
