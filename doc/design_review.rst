@@ -502,9 +502,11 @@ named.
        Crossed cancelling capacitors of about 10 fF in ``ldo_test``'s
        latch (ON to IN, OFF to INB).
      - ``signoff sim signoff/ldo.toml function --corner tt,ss_cold,ff_hot
-       --samples 0``, commit 47a0bda; ``doc/failures.rst``.
+       --samples 0``, commit 47a0bda (``doc/failures.rst``); ``function
+       --corner ff_hot --samples 0`` again at commit cfe7818.
      - The latch fell from 3.615 to 3.605 V. The row is still missed, at
        3.620 V at ff_hot: the test load's keeper switch XNKS, gate to
        drain, as the load gate kicks 20 mV under GND at the TM0 edge
        (ENXB of ``ldo_bias`` 16 mV over VIN at the enable edge gives
-       3.616 V). It stays in ``signoff/pending``.
+       3.616 V), with the node spread of 3.625 V beside it. It stays in
+       ``signoff/pending``.
