@@ -9,6 +9,7 @@ import time
 import tomllib
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -30,9 +31,16 @@ LOAD_LABELS = ("0", "10 uA", "100 uA", "1 mA", "3 mA")
 
 READOUT_VIN = (1.6, 2.0, 2.4, 2.8, 3.3, 3.6)
 PSRR_EXTRA_VIN = 1.8
+PSRR_SWEEP = (100, 10e6)  # Hz
+NOISE_SWEEP = (10, 1e6)  # Hz
 STARTUP_VIN = 3.6
+FAST_STEP_VIN = 1.6
 STEP_WINDOW = (28, 50)  # us
 START_WINDOW = (8, 30)  # us
+
+# Each fast edge gets its own window, since VOUT recovers within a microsecond
+# and one window over both edges would show two thin spikes.
+EDGE_WINDOW = (-0.5, 2.5)  # us from the start of the edge
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -98,6 +106,19 @@ def pwl_source(deck, name):
     raise PlotError(f"no element {name} in the deck")
 
 
+def load_edges(times, values):
+    """Start and end of the pwl's step up to its highest level and of its step back."""
+    heavy = values.max()
+    top = np.flatnonzero(values == heavy)
+    if top[0] == 0 or top[-1] == len(values) - 1:
+        raise PlotError("the pwl starts or ends at its highest level")
+    if values[top[0] - 1] != values[top[-1] + 1]:
+        raise PlotError("the pwl does not step back to the level it left")
+    rise = (times[top[0] - 1], times[top[0]])
+    fall = (times[top[-1]], times[top[-1] + 1])
+    return rise, fall
+
+
 def psrr_db(inoise, onoise):
     """Rejection from VIN to VOUT from a noise analysis with VIN as its input."""
     inoise, onoise = np.asarray(inoise, float), np.asarray(onoise, float)
@@ -110,6 +131,30 @@ def column(names, data, name):
     if name not in names:
         raise PlotError(f"no vector {name} in the raw file")
     return data[:, names.index(name)]
+
+
+def spot(frequency, values, hertz, folder):
+    """The value at a frequency the sweep holds exactly."""
+    points = np.flatnonzero(np.isclose(frequency, hertz, rtol=1e-6))
+    if len(points) != 1:
+        raise PlotError(f"{folder}: the sweep holds {hertz:g} Hz {len(points)} times")
+    return values[points[0]]
+
+
+def check_sweep(frequency, span, folder):
+    low, high = span
+    if not (np.isclose(frequency[0], low, rtol=1e-6) and np.isclose(frequency[-1], high, rtol=1e-6)):
+        raise PlotError(f"{folder}: the sweep runs from {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                        f"not {low:g} to {high:g} Hz")
+
+
+def band_rms(frequency, density, span):
+    """Root of the power density's trapezoids lying inside a band, as the noise bench sums them."""
+    low, high = span
+    power = density * density
+    inside = (frequency[:-1] > low * (1 - 1e-9)) & (frequency[1:] < high * (1 + 1e-9))
+    slices = (power[:-1] + power[1:]) / 2 * np.diff(frequency)
+    return math.sqrt(slices[inside].sum())
 
 
 # RUNS
@@ -149,14 +194,35 @@ def command(bench, out, at=None, extra=None):
     return words
 
 
-def simulate(words):
+def row_statuses(out):
+    """The status column of the spec table a signoff sim leaves."""
+    path = os.path.join(ROOT, out, "spec", "table.md")
+    if not os.path.exists(path):
+        return []
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    return [line.strip().strip("|").split("|")[-1].strip() for line in lines[2:] if line.strip()]
+
+
+def simulate(words, out):
     start = time.monotonic()
     result = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - start
     print(f"{' '.join(words)}: {seconds:.0f} s", flush=True)
-    if result.returncode:
+    if not result.returncode:
+        return
+
+    # signoff sim exits with 1 for a row that missed its limit as for a run that
+    # gave no figure, so its table tells them apart. A missed row is plotted as
+    # measured and named here.
+    statuses = row_statuses(out)
+    measured = statuses and all(status.startswith(("met", "missed")) for status in statuses)
+    if result.returncode != 1 or not measured:
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
         raise PlotError(f"signoff sim exited with {result.returncode}")
+    for line in result.stdout.splitlines():
+        if line.startswith("row ") and ", missed" in line:
+            print(f"  {line}")
 
 
 class Run:
@@ -299,19 +365,98 @@ def plot_psrr(found, commands, stamp):
             run = found[corner, vin]
             names, _, data = run.raw("psrr.raw")
             frequency = column(names, data, "frequency")
+            check_sweep(frequency, PSRR_SWEEP, run.folder)
             rejection = psrr_db(column(names, data, "inoise_spectrum"), column(names, data, "onoise_spectrum"))
-            printed = one_figure(run.log, "psrr_10k_db")
-            at_10k = np.flatnonzero(np.isclose(frequency, 1e4, rtol=1e-6))
-            if len(at_10k) != 1 or abs(rejection[at_10k[0]] - printed) > 0.01:
-                raise PlotError(f"{run.folder}: the raw file does not give the printed PSRR at 10 kHz")
+            for hertz, name in ((1e4, "psrr_10k_db"), (1e6, "psrr_1m_db")):
+                if abs(spot(frequency, rejection, hertz, run.folder) - one_figure(run.log, name)) > 0.01:
+                    raise PlotError(f"{run.folder}: the raw file does not give the printed PSRR at {hertz:g} Hz")
             axis.semilogx(frequency, rejection, style, color=COLOURS[corner], label=label(corner, run))
     axis.plot([1e4], [40], "kx", label="specification minimum at 10 kHz")
+    axis.plot([1e6], [20], "k+", markersize=9, label="stretch minimum at 1 MHz")
+    axis.set_xlim(*PSRR_SWEEP)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")
-    axis.set_title("VIN to VOUT at 3 mA, no mismatch")
+    axis.set_title("VIN to VOUT at 3 mA, 100 Hz to 10 MHz, no mismatch")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, ncol=2)
     save(fig, "doc/psrr.png", commands, stamp)
+
+
+def plot_noise(found, commands, stamp):
+    fig, axis = figure()
+    for corner in CORNERS:
+        run = found[corner, None]
+        names, _, data = run.raw("noise.raw")
+        frequency = column(names, data, "frequency")
+        check_sweep(frequency, NOISE_SWEEP, run.folder)
+        density = column(names, data, "onoise_spectrum")
+        if np.any(density <= 0):
+            raise PlotError(f"{run.folder}: noise densities must be positive")
+
+        # Raw file against the printed figures
+        printed = one_figure(run.log, "density_1k_nv")
+        if abs(spot(frequency, density, 1e3, run.folder) * 1e9 / printed - 1) > 1e-3:
+            raise PlotError(f"{run.folder}: the raw file does not give the printed density at 1 kHz")
+        wide = one_figure(run.log, "noise_100_1m_uv")
+        if abs(band_rms(frequency, density, (100, 1e6)) * 1e6 / wide - 1) > 1e-3:
+            raise PlotError(f"{run.folder}: the raw file does not give the printed noise from 100 Hz to 1 MHz")
+
+        axis.loglog(frequency, density * 1e9, color=COLOURS[corner],
+                    label=f"{label(corner, run)}, {wide:.1f} uV rms from 100 Hz to 1 MHz")
+    axis.set_xlim(*NOISE_SWEEP)
+    axis.yaxis.set_major_locator(matplotlib.ticker.LogLocator(subs=(1.0, 2.0, 5.0)))
+    axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.set_title("Output noise at 3 mA, reference through 10 kohm, no mismatch")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    save(fig, "doc/noise.png", commands, stamp)
+
+
+def plot_fast_loadstep(found, commands, stamp):
+    pwl_times, pwl_values = pwl_source(found["tt", FAST_STEP_VIN].deck, "ILOAD")
+    edges = load_edges(pwl_times * 1e6, pwl_values * 1e3)
+    durations = [end - start for start, end in edges]
+    if not np.isclose(*durations):
+        raise PlotError(f"the fast step's edges take {durations[0]:g} and {durations[1]:g} us")
+    windows = [(start + EDGE_WINDOW[0], start + EDGE_WINDOW[1]) for start, _ in edges]
+
+    fig, axes = plt.subplots(2, 2, figsize=(7, 4.5), dpi=100, sharex="col", sharey="row",
+                             gridspec_kw={"height_ratios": [3, 1]})
+    for corner in CORNERS:
+        run = found[corner, FAST_STEP_VIN]
+        names, _, data = run.raw("fast_loadstep.raw")
+        times = column(names, data, "time") * 1e6
+        if times[-1] < windows[-1][1]:
+            raise PlotError(f"{run.folder}: the run ends at {times[-1]:g} us, before the last window")
+        vout = column(names, data, "v(vout)")
+        undershoot = one_figure(run.log, "undershoot_mv")
+        overshoot = one_figure(run.log, "overshoot_mv")
+        for axis, (start, end) in zip(axes[0], windows):
+            window = (times >= start) & (times <= end)
+            axis.plot(times[window], vout[window], color=COLOURS[corner],
+                      label=f"{label(corner, run)}\nundershoot {undershoot:.1f} mV, overshoot {overshoot:.1f} mV")
+
+    light = np.interp(edges[0][0], pwl_times * 1e6, pwl_values * 1e3)
+    heavy = pwl_values.max() * 1e3
+    fig.suptitle(f"Load step {light:g} to {heavy:g} mA and back, {durations[0] * 1e3:.0f} ns edges, no mismatch")
+    axes[0, 0].set_ylabel("VOUT (V)")
+    # Room under the traces for the legend
+    low, high = axes[0, 0].get_ylim()
+    axes[0, 0].set_ylim(low - 0.4 * (high - low), high)
+    axes[0, 1].legend(fontsize=7, loc="lower right")
+    axes[1, 0].set_ylabel("load (mA)")
+    for top, bottom, (start, end) in zip(axes[0], axes[1], windows):
+        steps = np.linspace(start, end, 301)
+        bottom.plot(steps, np.interp(steps, pwl_times * 1e6, pwl_values) * 1e3, color="0.2")
+        bottom.set_xlabel("time (us)")
+        bottom.set_xlim(start, end)
+        bottom.set_xticks(np.arange(math.ceil(start), end, 1.0))
+        top.grid(True, alpha=0.3)
+        bottom.grid(True, alpha=0.3)
+    save(fig, "doc/fast_loadstep.png", commands, stamp)
 
 
 def plot_startup(found, commands, stamp):
@@ -378,6 +523,8 @@ def main(argv):
         ("loadstep", "loadstep", None),
         ("psrr", "psrr", None),
         ("psrr", f"psrr_{PSRR_EXTRA_VIN:g}", (PSRR_EXTRA_VIN,)),
+        ("noise", "noise", None),
+        ("fast_loadstep", f"fast_loadstep_{FAST_STEP_VIN:g}", (FAST_STEP_VIN,)),
         ("startup", "startup", (STARTUP_VIN,)),
         ("readout", "readout", READOUT_VIN),
     ]
@@ -387,13 +534,15 @@ def main(argv):
         at = None if supplies is None else "vdd=" + ",".join(f"{vin:g}" for vin in supplies)
         words = command(bench, out, at, "tm1=0.3" if bench == "stability" else None)
         if not options.no_sim:
-            simulate(words)
+            simulate(words, out)
         found.setdefault(bench, {}).update(runs(out, bench, supplies))
         commands.setdefault(bench, []).append(words)
 
     plot_margins(found["stability"], commands["stability"], stamp)
     plot_loadstep(found["loadstep"], commands["loadstep"], stamp)
     plot_psrr(found["psrr"], commands["psrr"], stamp)
+    plot_noise(found["noise"], commands["noise"], stamp)
+    plot_fast_loadstep(found["fast_loadstep"], commands["fast_loadstep"], stamp)
     plot_startup(found["startup"], commands["startup"], stamp)
     plot_readout(found["readout"], commands["readout"], stamp, corners)
 
