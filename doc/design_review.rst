@@ -86,8 +86,13 @@ Findings of the plan
        prints ``gate_min_v``.
      - 3.97 mA at ss -40 C and 4.50 mA at ss 125 C (ngspice DC run of the
        device at W = 480 um). ``gate_min_v`` is 0.46 V at ss_cold, 3 mA,
-       1.6 V (``signoff sim``, no mismatch). The crossing ss 125 C, 1.6 V is
-       in ``make crossings``, which has not been run yet.
+       1.6 V (``signoff sim``, no mismatch). Lowest GATE over the sweep
+       of VIN 1.6 to 3.6 V and 0 to 3 mA, extracted core at commit ada1441,
+       no mismatch: 0.530 V at ss_hot (ss, 125 C, 1.6 V; ``signoff sim
+       design/review.toml accuracy --corner ss_hot --samples 0``) and
+       0.463 V at ss_cold (``signoff sim signoff/ldo.toml accuracy --corner
+       ss_cold --samples 0``), both above the 0.4 V that the pass device
+       was sized for.
    * - 6
      - Light-load leakage judged at the wrong gate voltage.
      - medium
@@ -209,7 +214,8 @@ Cases from the second reading
        its extracted netlist with ``ldo_pass`` and ``ldo_cout`` in place,
        comes with the drawn core.
      - ``signoff/ldo_core.toml`` runs the load step on the extracted core
-       with ldo_pass and ldo_cout in place (SIGNOFF PASS in the CI run), and
+       with ldo_pass and ldo_cout in place (SIGNOFF PASS in the CI run at
+       commit a416934), and
        the core's layout key in ``signoff/ldo.toml`` puts its extracted
        netlist into every bench of the models configuration, stability
        included.
@@ -240,9 +246,9 @@ The landed first build was read again as a design review reads it, with
 its waveforms and the crossing corners. Each finding below has its fix and
 the run that covers it. "CI run" is the ``signoff run`` of both
 configurations by ``.ci/run`` on a clean clone at commit c5c7892, on the
-extracted core, unless another commit is named. The README's table is from
-the same run at commit a1fc222, whose only circuit change is the shielded
-D3 tracks (R3).
+extracted core, unless another commit is named. The README's and the
+datasheet's tables, the drawn core's among them, are from the CI run at
+commit a416934.
 
 .. list-table::
    :header-rows: 1
@@ -391,3 +397,231 @@ mismatch. Three attempts are recorded.
 
 The output accuracy rows are met, so the 60 dB figure stays in
 ``signoff/pending`` as the design review's own item.
+
+Findings of the third build
+---------------------------
+
+The landed third build (drawn and extracted core, Verilog-A model, control
+logic through its flow, datasheet) was read again as a design review reads
+it. Each finding below has its fix and the run that covers it. Runs named
+``signoff sim`` are without mismatch, on the extracted core, at the commit
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 22 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - T1
+     - Only one planted fault is in a circuit: ``gate_capacitance_hertz``
+       patches the model bench, and no circuit fault runs through the
+       model bench.
+     - high
+     - Own row ``model_undershoot_mv``: the model's own undershoot
+       (``model.undershoot_model_mv``) at most 150 mV at tt, ss_cold and
+       ff_hot. Planted circuit fault ``ien_width_as_current``: the lower
+       device of IEN's source in ``ldo_bias`` (XPE1) typed 5u wide, the
+       current of its comment, in place of 20u. Chosen from runs of
+       patched copies, since a third of ``ldo_cout``'s units does not
+       raise the undershoot.
+     - ``signoff sim signoff/ldo.toml model loadstep --corner
+       tt,ss_cold,ff_hot --samples 0 -j 3`` on a copy with the patch
+       (run folder ``build/t1``) and on the design (``build/t1_clean``),
+       circuits of commit 47a0bda, the slips not kept with ``--at
+       vdd=1.6,3.6`` as well; the fault alone with ``signoff run
+       --only faults -j 3`` on a test configuration in ``build/`` that
+       holds only the model bench, this row and this fault.
+     - With the fault, model 57.8, 56.9 and 157.6 mV and transistors
+       (loadstep bench) 81.3, 54.7 and 783.6 mV at tt, ss_cold and ff_hot.
+       At ff_hot VOUT sits at 2.456 V at 0.1 mA in the transistors and at
+       1.427 V in the model, so the model follows the slip but not all of
+       its size (model row 79.9%). Caught at ff_hot only, 7.6 mV over the
+       limit, in 62 s. Without it, model 26.6, 22.6 and 37.3 mV,
+       transistors 27.1, 23.3 and 36.6 mV. Slips not kept: 9 of
+       ``ldo_cout``'s 27 units, model 20.3 to 35.2 mV and transistors
+       20.8 to 34.7 mV at 1.6 and 3.6 V (22.3 to 37.9 mV without the
+       slip); 3 units (13.2 pF in the model at tt), 19.9 to 34.2 and 20.3
+       to 33.8 mV; units 500 um wide, model at most 45.0 mV; IEN's source
+       at half width, model at most 50.3 mV; the PMOS reference diode four
+       times as wide, at most 60.9 mV. Narrower IEN sources (2u, 4u), a
+       long or narrow IEP sink, a divider tap one unit low and a narrow or
+       long pass device sent VOUT towards VIN or stopped the model bench at
+       a corner, which is no catch.
+   * - T2
+     - ``make sim``, the README's main command, fails on a fresh clone: the
+       extracted core is not built, and it asks for the flow's tools.
+     - high
+     - ``make sim`` builds the extracted core that it needs and checks only
+       the tools that it uses; ``.ci/run`` runs ``make sim`` before ``make
+       check``.
+     - Commits 8dc002d and 72ba20c; ``.ci/run``.
+     - Tested on a fresh clone with an empty HOME.
+   * - T3
+     - The CC1/CC2 split ignores body effect: the buffers' sources conduct
+       gm + gmb, 366 and 326 uS at tt, not the 305 and 230 uS used.
+     - medium
+     - Split by gm + gmb at the buffers' sources.
+     - ``stability``, ``loadstep``.
+     - Made in this build; its runs are to follow.
+   * - T4
+     - The start-up settling row took its final level at 40 us, the end of
+       the window that it judges.
+     - medium
+     - Final level is the average of VOUT from 60 to 80 us, with the
+       transient to 80 us; row and limit unchanged.
+     - ``startup``, commit d1da2a3; ``signoff sim signoff/ldo.toml startup
+       --corner tt,ff_hot --samples 0 --at vdd=1.6`` and the same at
+       ``vdd=3.6``, commit 895e85a.
+     - Late error 3.2e-5% at tt, 1.6 V; 3.65e-6% at tt, 3.6 V; 9.26e-6% at
+       ff_hot, 1.6 V; 3.75e-5% at ff_hot, 3.6 V. Final level 1.1978,
+       1.2008, 1.1993 and 1.2039 V in the same order.
+   * - T5
+     - Document figures that did not match their runs: the datasheet's
+       readout prose, the run credited for the drawn core, and finding 5's
+       gate level at ss_hot.
+     - low
+     - Text from the run of the tables.
+     - Datasheet, README, this table; ``signoff sim design/review.toml
+       accuracy --corner ss_hot --samples 0``.
+     - The readout prose gives -3.44 to 3.22 mV, as the table (CI run at
+       commit a416934). The drawn core's results are credited to the CI
+       run at commit a416934 in the README, the datasheet and this file.
+       Finding 5 gives 0.530 V at ss_hot and 0.463 V at ss_cold (commit
+       ada1441).
+   * - T6
+     - The device-voltage figure counted node pairs that no device spans;
+       a level-shifter latch PMOS saw 3.615 V at ff_hot.
+     - medium
+     - Each device's own largest terminal-to-terminal voltage, from the
+       function run and its netlist, with the node spread beside it.
+       Crossed cancelling capacitors of about 10 fF in ``ldo_test``'s
+       latch (ON to IN, OFF to INB).
+     - ``signoff sim signoff/ldo.toml function --corner tt,ss_cold,ff_hot
+       --samples 0``, commit 47a0bda (``doc/failures.rst``); ``function
+       --corner ff_hot --samples 0`` again at commit cfe7818.
+     - The latch fell from 3.615 to 3.605 V. The row is still missed, at
+       3.620 V at ff_hot: the test load's keeper switch XNKS, gate to
+       drain, as the load gate kicks 20 mV under GND at the TM0 edge
+       (ENXB of ``ldo_bias`` 16 mV over VIN at the enable edge gives
+       3.616 V), with the node spread of 3.625 V beside it. It stays in
+       ``signoff/pending``.
+
+Review of the cascode filter
+----------------------------
+
+PSRR at 1 MHz was 12.4 to 13.7 dB, because VCP, the gate bias of the
+PMOS current buffer XMPC, follows VIN at every frequency. Above the loop's
+crossover GATE is then held to VOUT while VIN moves, so VIN's ripple lands
+on the pass device's VSG. The change puts a low-pass filter between VCP
+and the gates of XMPC and its replica XMPRC (XRF1 and XRF2 in rhigh, about
+500 kohm in all, and XCF, a 2 pF cap_cmim to GND). Above the filter's pole
+XMPC's gate stays still, CBP can no longer follow VIN through CC2, and the
+ripple that XMPF and XMPO carry flows through XMPC into GATE, so GATE
+follows VIN. There is no new pass device and no follower in the gate path,
+the filter carries no current, and XMPU still pulls GATE itself to VIN when
+disabled. The same change splits CC1 and CC2 by gm + gmb at the buffers'
+sources (CC2 from 7 to 8 units).
+
+The plan was read by one reviewer who had the specification and the plan
+only. The reviewer ran an ngspice model of the PMOS half of the output
+branch with sizes of their own, and XRF with XCF alone, but no loop or
+mismatch run. In that model the gain comes mostly from taking VIN's ripple
+off CC2 rather than from the output resistance of XMPF and XMPO. Its
+filter pole is 136 kHz at typical, 85 kHz at wcs and -40 C, and 254 kHz at
+bcs and 125 C. "Extracted core" below is ``signoff sim signoff/ldo.toml
+BENCH --samples 0`` on the drawn core at commit a3067a3, with the other
+blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Test or run
+     - Result
+   * - P6
+     - Wiring or junction capacitance from CBP to VIN, IEP or D2 adds to
+       the ripple current into GATE directly, so the schematic's figure
+       can fall below 20 dB once drawn.
+     - medium
+     - ``signoff sim signoff/ldo.toml psrr --corner tt,ss_cold,ff_hot
+       --at vdd=1.8,3.6 --samples 10``, extracted core. Coupling
+       capacitances read from the extracted netlist.
+     - 22.3 to 24.9 dB at 1 MHz over the 60 runs, against 12.4 to 13.7 dB
+       before. CBP couples 32 fF to VIN, 8.5 fF to IEP and 0.7 fF to D2.
+   * - P7
+     - At enable XMPC stays off until VCPF has fallen by about a threshold,
+       up to 2.6 us at wcs and -40 C, while the NMOS buffer alone pulls
+       GATE down and VOUT may pass 1.32 V at 0 mA and 3.6 V.
+     - high
+     - Start-up bench (enable at 0 mA, VIN 3.6 V, and IBIAS 10 us late),
+       extracted core. ss_cold has wcs resistors, ff_hot bcs.
+     - Peak 1.241, 1.249 and 1.223 V at tt, ss_cold and ff_hot, and 1.253 V
+       with IBIAS late (ss_cold). Within 2% of final from 20 us, with a
+       late error under 0.0002%. Not a risk in the circuit because VCP
+       and VCPF are both held at VIN while disabled and fall together
+       with the bias.
+   * - P8
+     - VCPF is a high-impedance node near the crossover, and the buffers'
+       gm ratio moves with load and corner, so the phase margin at 0 mA
+       (52.7 degrees worst before) can fall.
+     - high
+     - ``signoff sim signoff/ldo.toml stability --at vdd=1.6,1.8,3.6
+       --samples 0``, 0 to 3 mA with the test buffer on, extracted core.
+       The sf and fs corners are not among the project's corners and
+       were not run.
+     - Worst 56.0 degrees (tt, VIN 1.6 V), against 52.7 degrees before.
+   * - P9
+     - Fast VIN steps and TM edges take CBP away from VIN faster than the
+       filter can follow, so XMPF and XMPO may leave saturation.
+     - medium
+     - Function bench (every TM edge), extracted core. VIN steps with
+       1 us edges were not run, since no bench of the project makes them.
+     - Highest VOUT within 10 us of a TM edge 1.265 V (ff_hot), lowest
+       1.162 V.
+   * - P10
+     - XRF's noise, about 95 nV/rtHz on VCPF below the pole, reaches GATE
+       through CC2.
+     - low
+     - Noise bench at tt, and the same deck with the ``.noise`` summary of
+       every device's share from 100 Hz to 1 MHz, extracted core.
+     - XRF1 and XRF2 give under 0.05% of the output noise power. The
+       output noise is 160.1 uVrms at tt, against 161.4 uVrms before.
+   * - P11
+     - PSRR peaking between 1 and 10 MHz.
+     - low
+     - PSRR bench swept to 10 MHz at 3 mA, three corners, extracted core
+       (the datasheet's PSRR curve).
+     - See the datasheet's PSRR curve and its run.
+   * - P12
+     - In a fast VIN ramp with EN high XMPC's gate lags near GND and its
+       VSG approaches VIN.
+     - low
+     - Device-voltage row through the function run, extracted core. A
+       1 us VIN ramp with EN high was not run.
+     - Worst device 3.620 V at ff_hot as before (the test load's keeper
+       switch). No device of ldo_ea is among the five worst.
+   * - P13
+     - VCPF is high impedance, so its wiring must keep clear of GATE and
+       VIN, and XCF's Metal5 plate must be on GND.
+     - low
+     - Extracted netlist of the drawn core.
+     - XCF's Metal5 plate is on GND. VCPF couples 1.2 fF to GATE, 11.8 fF
+       to VIN and 11.5 fF to ENA, against its 2 pF.
+
+The split of CC1 and CC2 by gm + gmb was run on the schematic core without
+the filter, before and after (``signoff sim signoff/ldo.toml stability
+loadstep fast_loadstep --samples 0 --schematic``). The worst phase margin
+moved from 55.4 to 55.0 degrees at tt and from 56.6 to 57.5 degrees at
+ff_hot. The ss_cold stability runs with CC2 at eight units and
+no filter did not converge ("Too many iterations without convergence"
+twice), so that corner has no figure. The load-step undershoot moved
+from 23.3 to 22.5 mV at tt and from 31.4 to 30.3 mV at ff_hot, and the
+fast load step's excursion from 110.9 to 108.4 mV at ff_hot, VIN 1.6 V.
