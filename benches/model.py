@@ -503,7 +503,8 @@ def core(bench, vref, vout, vgate, nets):
     high, low = vref + swing, vref - swing
     rail = bench.vdd
     inn = f"pwl(0 {vref} 10u {vref} 11u {high} 30u {high} 31u {low} 43u {low} 44u {vref})"
-    gate = f"pwl(0 {vgate} 11u {vgate} 14u 0 25u {rail} 31u {rail} 42u 0 44u {vgate})"
+    # GATE rises with VIN, because GATE held above an unpowered VIN stalled the first step at tt
+    gate = f"pwl(0 0 2u {vgate} 11u {vgate} 14u 0 25u {rail} 31u {rail} 42u 0 44u {vgate})"
     sources = f"""
 VIN vin 0 dc {bench.vdd} pwl(0 0 2u {bench.vdd})
 IBIAS 0 ibias 5u

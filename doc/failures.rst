@@ -49,6 +49,47 @@ Error amplifier and compensation
 - **An NMOS buffer at L = 1 um cost 1.5 degrees and gained nothing in
   accuracy.** Reverted.
 
+- **PSRR at 1 MHz of 12.4 to 13.7 dB against the 20 dB stretch row.** The
+  PMOS buffer's gate bias VCP follows VIN at every frequency, so above the
+  crossover CBP followed VIN through CC2 while GATE stayed near its level,
+  and VIN's ripple landed on the pass device's VSG. Fix: XMPC and XMPRC take
+  their gate from VCP through a 500 kohm rhigh and 2 pF filter, so above
+  about 140 kHz the ripple carried by XMPF and XMPO flows into GATE. 22.3 to
+  24.9 dB over 10 mismatch samples at three corners, VIN 1.8 and 3.6 V, on
+  the extracted core.
+- **Output noise of 161 uVrms at tt from 100 Hz to 1 MHz against a target of
+  100 uVrms.** XMPF, XMPR and the source resistors of their NMOS copies gave
+  about two thirds of the power, referred to the input through the input
+  pair's gm times the output branch's mirror ratio B, which was 1. Attempts,
+  each with ``signoff sim signoff/ldo.toml noise stability fast_loadstep
+  --samples 0 --schematic`` at tt, ss_cold and ff_hot (noise at tt, worst
+  phase margin of the three corners):
+
+  - B = 2 from a wider XMPO and XMNO: 104.5 uVrms, 36.7 degrees at 0 mA.
+  - Fixed currents halved to 7 uA: 119.5 uVrms, 49.2 degrees.
+  - Both: 90.2 uVrms, 35.6 degrees.
+  - B = 2 with CC doubled: 100.7 uVrms, 35.5 degrees at 3 mA. The margin at
+    0 mA recovers with CC and the margin at 3 mA falls with it.
+  - B = 2 from a wider XMPO and XMNO with CC of 22 and 26 units: 103.4 and
+    102.6 uVrms, 47.3 and 43.1 degrees.
+  - B = 1.5 with CC of 17 and 21 units: 121.4 and 119.8 uVrms, 46.4 and 49.1
+    degrees.
+  - B = 2 from stage-1 loads of half the width: 100.1 uVrms, 39.5 degrees.
+  - B = 2 with the input pair twice as wide: 84.7 uVrms, 38.8 degrees.
+  - B = 2 with the stage-1 loads at L = 2 um and CC from 22 to 26 units in
+    five splits: 96.6 to 97.4 uVrms, worst margin 43.1 to 45.9 degrees,
+    which leaves nothing for mismatch.
+  - B = 1.5 with the loads at L = 2 um and 21 units of CC (kept): 114.8
+    uVrms, 49.3 degrees.
+
+  The noise row stays open with the kept circuit's figure. The quiescent
+  budget would allow a larger B, but each step of B costs phase margin that
+  this compensation can't return.
+- **The fast load step passed 1.32 V at ff_hot, VIN 1.6 V (120.6 mV).** The
+  buffers' fixed 14 uA limited GATE's slew. The B = 1.5 output branch above
+  brings more of the input pair's signal current to GATE and took the
+  excursion to 93.0 mV, with no boost.
+
 Start-up
 --------
 
@@ -133,6 +174,15 @@ Start-up
 Convergence
 -----------
 
+- **Start-up and function transients at tt stopped with "timestep too
+  small" at VREF** after the output branch went to B = 1.5. Fix: abstol of
+  0.1 pA in both configurations. The model bench's core sweep stalled in
+  its first step for the same circuit while it held GATE at its bias level
+  with VIN still at 0 V; GATE now rises with VIN.
+- **The stability bench did not converge at ss_cold with CC2 at eight units
+  and no cascode filter** ("Too many iterations without convergence", the
+  schematic core, twice). That circuit was never kept, and the circuit with
+  the filter converges at every corner.
 - **The DC operating point failed in 16 of 90 accuracy runs at ss_cold.**
   With ldo_test removed every run converged. The test load's reference REF
   and the load gate had no defined DC level while the load was off. Fix: an
