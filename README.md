@@ -98,6 +98,26 @@ The planted faults are each caught in the run's `faults` group:
 | Phase margin from 0 mA (divider only) to 3 mA with the test buffer on (TM = 10), extracted core | at least 45 | deg | 53.265 | tt tm1=0.9 vdd=1.6 | 73.134 | ff_hot tm1=0.9 vdd=1.6 | met | extracted core |
 | Largest spread of node voltages through the function run, a bound on every device's VDS, VGS and VGD | at most 3.6 | V | 1.7076 | ss_cold | 3.6243 | ff_hot | open, pending | extracted core |
 
+## Quiescent budget
+
+The specification allows 120 uA at typical and we aim at 110 uA. The table
+gives each branch's share at tt, VIN 3.3 V, EN high and no load, averaged
+from 35 to 40 us of the quiescent testbench on the schematic core, because
+the extracted core renames its devices. `python3 doc/branch_currents.py`
+prints it (commit 41f08d1).
+
+| Branch | uA |
+|---|---|
+| Pass device: divider, control logic and the rest of VOUT's load | 40.6 |
+| Stage 1 (XMP1, XMP2 on the 4 uA tail) | 4.0 |
+| NMOS-side mirror (XMP3 into XMN3) | 2.0 |
+| Output branch, mirrored part (XMPO) | 3.0 |
+| Output branch, fixed source (XMPF) | 14.4 |
+| Fixed sink reference (XMPR) | 14.4 |
+| Bias units and cascode biases (XMPB, XMPCS, XMPCB) | 10.8 |
+| ldo_bias, ldo_test and the level shifters (the rest) | 13.2 |
+| Total from VIN | 102.2 |
+
 ## Pins
 
 | Pin | Kind | Level | Function |
@@ -116,8 +136,8 @@ The planted faults are each caught in the run's `faults` group:
 | Cell | File | Content |
 |---|---|---|
 | ldo_bias | `ip/ldo_bias.sp` | IBIAS diode (always on), self-cascode mirrors with their middle nodes held while disabled, EN receiver against a mirrored 1 uA, bias detect that keeps the regulator off until IBIAS flows, current-starved enables that ramp in 3 to 5 us |
-| ldo_ea | `ip/ldo_ea.sp` | NMOS-input current-mode stage 1, push-pull output branch with the two current buffers and a replica-matched fixed 14 uA in each |
-| ldo_hcc | `ip/ldo_hcc.sp` | CC1 (9 cmim units, 0.98 pF) to the NMOS buffer, CC2 (7 units, 0.76 pF) to the PMOS buffer, split by their gm |
+| ldo_ea | `ip/ldo_ea.sp` | NMOS-input current-mode stage 1, push-pull output branch at B = 1.5 with the two current buffers and a replica-matched fixed 14 uA in each, and a 500 kohm, 2 pF filter on the PMOS buffer's gate bias that feeds VIN's ripple into GATE above about 140 kHz |
+| ldo_hcc | `ip/ldo_hcc.sp` | CC1 (11 cmim units, 1.20 pF) to the NMOS buffer, CC2 (10 units, 1.09 pF) to the PMOS buffer, split by gm + gmb at the buffers' sources |
 | ldo_core | `ip/ldo_core.sp` | ldo_ea and ldo_hcc, drawn by `layout/core.py` |
 | ldo_pass | `ip/ldo_pass.sp` | sg13_hv PMOS, 480 um / 0.45 um |
 | ldo_divider | `ip/ldo_divider.sp` | six identical 5 kohm rppd units, 5:1 |
@@ -137,7 +157,7 @@ extracted netlist carries the wiring capacitance.
 ## Drawn core
 
 `layout/core.py` draws `ldo_core` from the kit's PCells (nmosHV, pmosHV,
-rppd, ptap1, ntap1 and cmim). Each PCell is made on its own by KLayout's
+rppd, rhigh, ptap1, ntap1 and cmim). Each PCell is made on its own by KLayout's
 Python module and flattened into a cell of our own name, and the script
 places and wires them with gdstk. `make layout` writes
 `build/gds/ldo_core.gds`, and `make plot` draws `doc/ldo_core.png` from it.
@@ -152,7 +172,9 @@ right into a channel of vertical Metal3 buses, one for each net. The
 capacitor array is placed right of the channel, so GATE and VOUT leave on the
 right edge, towards the pass device and the 100 pF. The rppd resistors stand
 upright above the capacitor array, between two ptap1 strips, and their nets
-reach the channel on Metal4 tracks.
+reach the channel on Metal4 tracks. The filter capacitor XCF sits between
+the compensation array and the resistors, its Metal5 plate on GND and its
+top plate reaching the VCPF bus through TopVia1.
 
 Matched devices share one PCell and its diffusion, one unit of two fingers
 on a shared drain at a time, and a unit whose source differs from its
@@ -183,13 +205,15 @@ tracks lie next to the devices, with the supply's track beside them
 | Fixed sink and its replica | XMNF, XMND | four rows, FDFDF and DFDFD in turn, each unit on its own active, with dummies |
 | Sink source resistors | XRNF, XRND | two 2 x 114 um rppd units each, F D D F, with dummies |
 | Cascode-bias resistor | XRCB | one 0.5 x 80 um rppd unit beside the pair |
+| Filter resistor | XRF1, XRF2 | two 0.5 x 92 um rhigh units in series through VCPM |
+| Filter capacitor | XCF | one 36 x 36 um cmim |
 | Fixed source and its replica | XMPF, XMPR | two rows, FRFRFRFRFR over RFRFRFRFRF, with dummies |
-| Stage-1 loads and their copies | XMP1, XMP2, XMP3, XMPO | 1 2 3 O O 3 2 1, with dummies |
+| Stage-1 loads and their copies | XMP1, XMP2, XMP3, XMPO | 1 2 3 O O O 3 2 1, with dummies |
 | NMOS bias mirror | XMNB, XMT, XMNCS | 10, 8 and 5 units over two symmetric rows, with dummies |
 | PMOS bias mirror | XMPB, XMPCS | B C B, with dummies |
-| NMOS-side mirror | XMN3, XMNO | D O O D, with dummies |
+| NMOS-side mirror | XMN3, XMNO | D O O O D, with dummies |
 | Current buffers and replicas | XMNC with XMNDC, XMPC with XMPRC | side by side on separate actives, since their sources differ |
-| CC1 and CC2 | 16 cmim units of 8.46 x 8.46 um | 9 and 7 units in a 4 x 4 array, top plates joined on TopMetal1 |
+| CC1 and CC2 | 21 cmim units of 8.46 x 8.46 um | 11 and 10 units in three rows of seven, top plates joined on TopMetal1 |
 
 | Port | Metal | Position |
 |---|---|---|
@@ -334,7 +358,8 @@ configuration, with every figure equal to the run at a416934.
 `make plots` runs the load-step, stability, PSRR, start-up and readout
 testbenches at tt, ss_cold and ff_hot without mismatch and draws the
 datasheet's plots (`doc/pm_load.png`, `doc/loadstep.png`, `doc/psrr.png`,
-`doc/startup.png` and `doc/readout.png`), in about 4 minutes on 2 cores.
+`doc/startup.png`, `doc/readout.png`, `doc/noise.png` and
+`doc/fast_loadstep.png`), in about 4 minutes on 2 cores.
 
 `make review` repeats the design runs of the review table
 (`doc/design_review.rst`), and `make crossings` runs all ten benches at the
