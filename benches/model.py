@@ -16,7 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from node_span import RawError, read_raw  # noqa: E402
 
 # Parameters that may take either sign
-SIGNED = {"vos", "theta", "lambda"}
+SIGNED = {"vos", "theta", "lambda", "cff"}
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -577,6 +577,11 @@ ac dec 20 1k 1g
 let n = v(xcore.{cbn})
 let p = v(xcore.{cbp})
 wrdata core_vout.txt real(n) imag(n) real(p) imag(p)
+alter @vout[acmag] = 0
+alter @vin[acmag] = 1
+ac dec 20 1k 1g
+let y = i(vg)
+wrdata core_vin.txt real(y) imag(y)
 .endc"""
     folder, log = bench.run("core_ac", bench.deck("core, small signal at the bias point", small))
     match = re.search(r"^i\(vg\)\s*=\s*(\S+)", log, re.MULTILINE)
@@ -606,12 +611,24 @@ wrdata core_vout.txt real(n) imag(n) real(p) imag(p)
     table = read_table(os.path.join(folder, "core_vout.txt"))
     vout_frequency = column(table, "frequency")
     nodes = {"n": complex_columns(table, "n"), "p": complex_columns(table, "p")}
+
+    # Feed-forward from VIN into GATE
+    table = read_table(os.path.join(folder, "core_vin.txt"))
+    vin_frequency = column(table, "frequency")
+    transfer = complex_columns(table, "y")
+    feedforward = {}
+    for target in (1e5, 1e6, 1e7):
+        at = int(np.argmin(np.abs(vin_frequency - target)))
+        if abs(vin_frequency[at] / target - 1) > 1e-3:
+            raise ModelError(f"core AC from VIN has no point at {target:g} Hz")
+        feedforward[target] = complex(transfer[at])
     return {
         "gm1": gm1, "vos": -bias_current / gm1, "itail": itail, "r1": r1,
         "c1": 1.0 / (2 * math.pi * pole * r1),
         "ibranch": ibranch, "vknee_n": vknee_n, "vknee_p": vknee_p,
         "rout": rout, "vgate0": vgate, "cgate": cgate,
-    }, vout_frequency, nodes
+        "cff": capacitance(1e6, feedforward[1e6]),
+    }, vout_frequency, nodes, feedforward
 
 
 def buffers(frequency, nodes, cc1, cc2):
@@ -675,6 +692,35 @@ def transistor_top():
     return "\n".join(lines)
 
 
+def model_psrr(bench, parameters, osdi, vref, vout, load):
+    """Ripple rejection of the model from VIN to VOUT at 1 MHz, under the load of the psrr bench."""
+    # Newton and gmin stepping settled on a root with VOUT near 20 V at tt, so
+    # the operating point comes from source stepping, which powers VIN up from zero.
+    deck = f"""PSRR, model
+.temp {bench.temp}
+.options gminsteps=0
+{model_card(parameters)}
+VIN vin 0 dc {bench.vdd} ac 1
+VREF vref 0 {vref}
+NLDO vin 0 vref vfb vout vfb ldo_va
+ILOAD vout 0 {load}
+.control
+op
+let level = v(vout)
+echo "psrr_vout = $&level"
+ac lin 1 1meg 1meg
+let rejection = -db(v(vout))
+echo "psrr_1m_model_db = $&rejection"
+.endc
+.end
+"""
+    _, log = bench.run("psrr_model", deck, osdi=[osdi])
+    level, rejection = need(parse_figures(log), "psrr_vout", "psrr_1m_model_db")
+    if abs(level / vout - 1) > 0.05:
+        raise ModelError(f"the model's PSRR run does not regulate, VOUT at {level:g} V")
+    return rejection
+
+
 def loadstep_figures(log):
     return need(parse_figures(log), "undershoot_mv", "vout_light", "vout_heavy")
 
@@ -700,7 +746,7 @@ def main():
     pass_parameters, rms = pass_device(bench, vout, light + divider_current, heavy + divider_current)
     parameters.update(pass_parameters)
     vgate = bench.vdd - pass_parameters["vsg_light"]
-    core_parameters, frequency, nodes = core(bench, vref, vout, vgate, nets)
+    core_parameters, frequency, nodes, feedforward = core(bench, vref, vout, vgate, nets)
     parameters.update(core_parameters)
     parameters.update(buffers(frequency, nodes, parameters["cc1"], parameters["cc2"]))
     # A parameter left at its default in the model would be a hand-typed value
@@ -717,6 +763,7 @@ def main():
     deck = f"load step, model\n.temp {bench.temp}\n.param vdd={bench.vdd}\n" + loadstep_body(model_top(parameters)) + "\n.end\n"
     _, log = bench.run("loadstep_model", deck, osdi=[osdi])
     model_undershoot, model_light, model_heavy = loadstep_figures(log)
+    psrr = model_psrr(bench, parameters, osdi, vref, vout, heavy)
 
     deck = bench.deck("load step, transistors", loadstep_body(transistor_top()))
     _, log = bench.run("loadstep_transistors", deck)
@@ -725,6 +772,9 @@ def main():
     for name, value in sorted(parameters.items()):
         print(f"model parameter {name}: {value:.5g}")
     print(f"pass-device fit, rms error of log current: {rms:.4f}")
+    for frequency, admittance in sorted(feedforward.items()):
+        print(f"feed-forward from VIN into GATE at {frequency:g} Hz: {admittance.real:.4g} S real, "
+              f"{capacitance(frequency, admittance):.4g} F")
     print(f"undershoot_error_pct = {error_pct(model_undershoot, undershoot):.4g}")
     print(f"undershoot_model_mv = {model_undershoot:.5g}")
     print(f"undershoot_transistors_mv = {undershoot:.5g}")
@@ -732,6 +782,7 @@ def main():
     print(f"vout_light_transistors_v = {vout_light:.6g}")
     print(f"vout_heavy_model_v = {model_heavy:.6g}")
     print(f"vout_heavy_transistors_v = {vout_heavy:.6g}")
+    print(f"psrr_1m_model_db = {psrr:.4g}")
 
 
 if __name__ == "__main__":

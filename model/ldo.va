@@ -27,6 +27,7 @@ module ldo_model(vin, gnd, inp, inn, vout, vfb);
     parameter real rout = 77e6;         // core AC, GATE admittance at low frequency
     parameter real vgate0 = 2.6;        // GATE level held in the core runs
     parameter real cgate = 0.14e-12;    // core AC, GATE admittance at 100 kHz
+    parameter real cff = -0.05e-12;     // core AC, GATE current over VIN at 1 MHz
 
     // PASS DEVICE
     parameter real ispec = 1e-3;        // pass sweeps, fit
@@ -81,6 +82,10 @@ module ldo_model(vin, gnd, inp, inn, vout, vfb);
         I(cbn, gnd) <+ ddt(ccbn * V(cbn, gnd));
         I(vout, cbp) <+ ddt(cc2 * V(vout, cbp));
         I(vout, cbn) <+ ddt(cc1 * V(vout, cbn));
+
+        // VIN's ripple into GATE past the filtered cascode gate. Two paths
+        // nearly cancel at 1 MHz, so cff holds only that frequency and may be negative.
+        I(vin, gate) <+ cff * ddt(V(vin, gnd));
 
         // GATE RANGE
         // Each buffer and its sources leave saturation within a knee of its rail

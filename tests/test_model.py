@@ -190,8 +190,8 @@ def test_error_of_the_model():
 
 def test_parameters_of_the_model(tmp_path):
     names = model.model_parameters()
-    assert {"gm1", "itail", "c1", "cc1", "cc2", "cgate", "vknee_n", "ispec", "cout"} <= names
-    assert len(names) == 31
+    assert {"gm1", "itail", "c1", "cc1", "cc2", "cgate", "vknee_n", "ispec", "cout", "cff"} <= names
+    assert len(names) == 32
     empty = tmp_path / "empty.va"
     empty.write_text("module nothing; endmodule\n")
     with pytest.raises(model.ModelError):
