@@ -270,9 +270,16 @@ diode node's resistance and capacitance. The output branch has both current
 buffers with their node capacitances and CC1 and CC2, and GATE has its knees
 at either rail, its resistance and its capacitance. The pass device follows
 an EKV-like law in VSG and VSD with its gate capacitances, and the divider
-and the output capacitance close the loop.
+and the output capacitance close the loop. The cascode filter's feed-forward
+from VIN into GATE enters as a transcapacitance `cff`, taken from the
+core's AC run at 1 MHz. The circuit's path is not a pure capacitance (its
+real part is 18 to 46% of its imaginary part at 1 MHz), so `cff` holds at
+that frequency only. The bench prints the model's PSRR at 1 MHz beside
+the parameters, 25.8, 24.9 and 25.1 dB at tt, ss_cold and ff_hot against
+25.3, 22.9 and 24.9 dB on the transistors (commit 2dd46af, no mismatch,
+each corner's own VIN).
 
-The command bench `benches/model.py` takes every one of the 31 parameters
+The command bench `benches/model.py` takes every one of the 32 parameters
 from runs of the blocks at the same corner and supply: a power-up transient
 of ldo_core with its bias and GATE sweeps, AC runs from a nodeset of its
 end, DC sweeps and AC of ldo_pass, the divider, the capacitors of the
