@@ -153,7 +153,7 @@ which sink 66 mV below GND while VOUT decays after EN falls.
 The plots are made by `make plots` (`doc/plots.py`) from `signoff sim` runs
 at tt, ss_cold and ff_hot without mismatch, on the extracted core. Each plot
 names its commands and the commit at its foot. The plots below come from
-commit 37b0f2f.
+commit e445924.
 
 ![Phase margin against load current](pm_load.png)
 
@@ -161,32 +161,66 @@ Phase margin with the loop opened at GATE and the test block off, at VIN
 1.6 and 3.6 V as the phase margin row takes it (`signoff sim
 signoff/ldo.toml stability --corner tt,ss_cold,ff_hot --samples 0 --at
 tm1=0.3 --at vdd=1.6,3.6`). The margin is lowest at 0 mA, where the divider
-alone sets the current of the pass device (53.2 degrees at ff_hot, 1.6 V),
-and the unity-gain frequency rises from 2.8 to 3.5 MHz at 0 mA to 23 to
-34 MHz at 3 mA.
+alone sets the current of the pass device (50.6 degrees at ff_hot, 1.6 V),
+or at 3 mA and VIN 3.6 V (49.9 degrees at ss_cold). The unity-gain frequency
+rises from 3.1 to 4.0 MHz at 0 mA to 28 to 40 MHz at 3 mA.
 
 ![Load step](loadstep.png)
 
 VOUT through the 0.1 to 3 mA step and back with 1 us edges (`signoff sim
 signoff/ldo.toml loadstep --corner tt,ss_cold,ff_hot --samples 0`). The
-undershoot is 23 to 37 mV and the overshoot on the return 27 to 42 mV,
-largest at ff_hot.
+undershoot is 17.5 to 28.1 mV and the overshoot on the return 19.6 to
+30.2 mV, largest at ff_hot.
+
+![Fast load step](fast_loadstep.png)
+
+VOUT through the same step with 200 ns edges at VIN 1.6 V, the worse of the
+row's two supplies (`signoff sim signoff/ldo.toml fast_loadstep --corner
+tt,ss_cold,ff_hot --samples 0 --at vdd=1.6`). The undershoot is 50.0 to
+81.8 mV and the overshoot 59.6 to 94.0 mV, largest at ff_hot, so VOUT stays
+within 1.118 to 1.293 V.
 
 ![PSRR](psrr.png)
 
 PSRR from VIN to VOUT at 3 mA, at each corner's VIN and at 1.8 V (`signoff
 sim signoff/ldo.toml psrr --corner tt,ss_cold,ff_hot --samples 0`, and the
 same with `--at vdd=1.8`). The bench takes the transfer from a noise
-analysis with VIN as its input. PSRR at 10 kHz is 47.6 to 51.3 dB and at
-1 MHz 12.6 to 13.7 dB.
+analysis with VIN as its input, swept from 100 Hz to 10 MHz. PSRR at
+10 kHz is 52.1 to 62.4 dB and at 1 MHz 22.9 to 25.3 dB. Above the loop's
+crossover the cascode filter holds the PMOS buffer's gate still, so VIN's
+ripple reaches GATE through XMPC and GATE follows VIN. That holds a shoulder
+of 22 to 25 dB up to about 1.3 MHz, and the rejection falls to about 9 dB at
+10 MHz.
+
+![Output noise](noise.png)
+
+Output noise at 3 mA with the bench reference's 10 kohm in place, at each
+corner's own VIN (`signoff sim signoff/ldo.toml noise --corner
+tt,ss_cold,ff_hot --samples 0`). The bench source is only the transfer's
+reference, so the spectrum is the regulator's own noise with the 10 kohm
+included.
+
+| Corner | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 10 Hz to 100 kHz | 100 Hz to 1 MHz |
+|---|---|---|---|---|---|---|
+| tt, 3.3 V | 344 nV/rtHz | 142 nV/rtHz | 109 nV/rtHz | 122 nV/rtHz | 46.2 uVrms | 116.9 uVrms |
+| ss_cold, 1.6 V | 318 nV/rtHz | 127 nV/rtHz | 95 nV/rtHz | 106 nV/rtHz | 41.6 uVrms | 102.1 uVrms |
+| ff_hot, 3.6 V | 393 nV/rtHz | 170 nV/rtHz | 136 nV/rtHz | 153 nV/rtHz | 55.3 uVrms | 146.9 uVrms |
+
+Flicker noise dominates below about 10 kHz, and the flat part from 30 kHz to
+1 MHz carries most of the 100 Hz to 1 MHz figure. Summed by device in the
+noise analysis's summary at tt (schematic core), the fixed 14 uA source
+XMPF and its replica XMPR give about a third of the output noise power, the
+7.5 kohm source resistors of their NMOS copies about a fifth, the input
+pair a tenth and the stage-1 loads about 14%. The fixed currents reach VFB
+through the output branch's mirror ratio, so the design target of 100 uVrms
+at tt is not met (see the open items of the README).
 
 ![Start-up](startup.png)
 
 VOUT and EN from enable at 0 mA and VIN 3.6 V (`signoff sim
 signoff/ldo.toml startup --corner tt,ss_cold,ff_hot --samples 0 --at
-vdd=3.6`). VOUT leaves 0.1 V 5.5 to 6.3 us after the EN edge and reaches
-1.176 V (2% below 1.2 V) 0.6 us later. It peaks at 1.228 to 1.246 V, and from 20 us after
-enable it stays within 0.00004% of its final value.
+vdd=3.6`). It peaks at 1.265 to 1.284 V, and from 20 us after enable it
+stays within 0.00003% of its final value.
 
 ![Test-pin readout](readout.png)
 
@@ -295,12 +329,11 @@ Operation at VIN above 3.3 V therefore relies on the devices tolerating
 
 ## Not characterised
 
-- Output noise. The PSRR testbench runs a noise analysis only for its
-  transfer from VIN.
 - Start-up into a load.
 - Supply transients (steps or ramps on VIN while the regulator regulates).
-- Load steps other than 0.1 to 3 mA with 1 us edges, loads above 3 mA and a
-  short circuit at VOUT.
+- Load steps other than 0.1 to 3 mA with 1 us and 200 ns edges, loads above
+  3 mA and a short circuit at VOUT.
+- Output noise at loads other than 3 mA, and with mismatch.
 - External capacitance on VOUT, and ATEST loads other than 10 kohm and
   100 pF.
 - Dropout below VIN 1.6 V, and the EN and TM thresholds between 0.3 and
