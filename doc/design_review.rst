@@ -465,9 +465,17 @@ named.
      - The CC1/CC2 split ignores body effect: the buffers' sources conduct
        gm + gmb, 366 and 326 uS at tt, not the 305 and 230 uS used.
      - medium
-     - Split by gm + gmb at the buffers' sources.
-     - ``stability``, ``loadstep``.
-     - Made in this build; its runs are to follow.
+     - Split by gm + gmb at the buffers' sources, CC2 from 7 to 8 units
+       beside CC1's 9. The later output branch at B = 1.5 keeps the same
+       ratio in 11 and 10 units.
+     - ``signoff sim signoff/ldo.toml stability loadstep fast_loadstep
+       --samples 0 --schematic``, before and after, without the cascode
+       filter.
+     - Worst phase margin 55.4 to 55.0 degrees at tt and 56.6 to 57.5
+       degrees at ff_hot. Undershoot 23.3 to 22.5 mV at tt and 31.4 to
+       30.3 mV at ff_hot. The ss_cold stability runs did not converge with
+       CC2 at 8 units and no filter (see the review of the cascode filter
+       below).
    * - T4
      - The start-up settling row took its final level at 40 us, the end of
        the window that it judges.
@@ -625,3 +633,11 @@ no filter did not converge ("Too many iterations without convergence"
 twice), so that corner has no figure. The load-step undershoot moved
 from 23.3 to 22.5 mV at tt and from 31.4 to 30.3 mV at ff_hot, and the
 fast load step's excursion from 110.9 to 108.4 mV at ff_hot, VIN 1.6 V.
+
+The output branch was then changed for noise (B = 1.5 and stage-1 loads at
+L = 2 um, with CC1 and CC2 of 11 and 10 units, see the design failures).
+On the extracted core without mismatch at commit 41f08d1 (``signoff sim
+signoff/ldo.toml BENCH --samples 0``) the worst phase margin is 50.1
+degrees (ss_cold, VIN 3.6 V, 3 mA), PSRR at 1 MHz 22.9 to 25.3 dB at each
+corner's VIN, the start-up peak 1.265 to 1.284 V and the highest VOUT
+within 10 us of a TM edge 1.248 V.
