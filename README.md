@@ -65,7 +65,7 @@ The planted faults are each caught in the run's `faults` group:
 |---|---|---|
 | `cc2_to_gate` | CC2 returned to GATE, drawn and extracted again | phase margin, 40.3 degrees at tt, 3.6 V, sample 6; judged since commit 26ba550 on the row with the test buffer on, 40.6 degrees at tt, 3.6 V in the CI run at 4f18d5c |
 | `gate_capacitance_hertz` | the model bench reads GATE's capacitance with the frequency in hertz | model row, 98.7 to 110.6% |
-| `ien_width_as_current` | the lower device of IEN's source in ldo_bias typed 5u wide, the current of its comment, in place of 20u | the model's own undershoot row, 157.6 mV at ff_hot against 150 mV (a run of this fault alone at ada1441, not yet in a CI run) |
+| `ien_width_as_current` | the lower device of IEN's source in ldo_bias typed 5u wide, the current of its comment, in place of 20u | not caught now: the model's own undershoot row reached 157.6 mV at ff_hot against 150 mV at commit ada1441, and 138.8 mV since the output branch went to B = 1.5 (commit 41f08d1); it stands in `signoff/pending` |
 | `buf_on_from_tm0` | BUF_ON taken from TM0 in the RTL | logic testbench, 36 failures |
 | `cc2_plate_unwired` (core) | CC2's bottom plates left unwired in the layout | LVS |
 
