@@ -453,13 +453,13 @@ named.
        long pass device sent VOUT towards VIN or stopped the model bench at
        a corner, which is no catch. After the output branch went to
        B = 1.5 (commit 41f08d1) the same fault gives a model undershoot of
-       39.1, 46.5 and 138.8 mV, so it is no longer caught and stands in
+       46.5, 39.1 and 138.8 mV, so it is no longer caught and stands in
        ``signoff/pending``. Tried on that circuit with a test configuration
        holding only the model bench and this row: the lower device at 2, 3
        and 4 um (645, 106 and 62 mV at ff_hot, the bench stopped at tt and
        ss_cold on the output branch's knee), the pass device typed
-       4800 um wide (60.0, 121.4 and 76.4 mV on the model, 59.3, 108.4 and
-       74.2 mV on the transistors), and the upper device of IEN's source
+       4800 um wide (76.4, 60.0 and 121.4 mV on the model, 74.2, 59.3 and
+       108.4 mV on the transistors), and the upper device of IEN's source
        at 8 um wide or 10 um long (at most 32.9 and 34.6 mV).
    * - T2
      - ``make sim``, the README's main command, fails on a fresh clone: the
