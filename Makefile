@@ -81,7 +81,7 @@ review: deps tools
 	$(SIGNOFF) sim $(REVIEW) pass_leak --corner ff_hot
 
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,tt_rc_wcs,tt_rc_bcs
-BENCHES := function accuracy stability loadstep psrr startup readout quiescent buffer_loop model
+BENCHES := function accuracy stability loadstep fast_loadstep psrr noise startup readout quiescent buffer_loop model
 
 crossings: deps tools extract
 	mkdir -p build
