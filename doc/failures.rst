@@ -177,9 +177,12 @@ Convergence
 - **Start-up and function transients at tt stopped with "timestep too
   small" at VREF** after the output branch went to B = 1.5. An abstol of
   0.1 pA cleared the runs without mismatch, but one start-up run of 30 at
-  ff_hot (sample 5) still stopped in the CI run at commit e7750b7. Fix:
-  abstol of 0.1 pA and rshunt of 1 Tohm in every configuration, which ran
-  that sample and the two runs at tt that had stopped. The model bench's core sweep stalled in
+  ff_hot (sample 5) still stopped in the CI run at commit e7750b7, and with
+  rshunt of 1 Tohm added the function run at the ss_hot crossing stopped at
+  the TM0 edge. Fix: abstol of 0.1 pA and rshunt of 100 Gohm in every
+  configuration, which ran all four of those decks. The shunts draw about
+  10 nA in all. A tighter trtol or chgtol also ran them, at up to 30% more
+  time a run. The model bench's core sweep stalled in
   its first step for the same circuit while it held GATE at its bias level
   with VIN still at 0 V; GATE now rises with VIN.
 - **The stability bench did not converge at ss_cold with CC2 at eight units
