@@ -180,8 +180,8 @@ Convergence
   ff_hot (sample 5) still stopped in the CI run at commit e7750b7, and with
   rshunt of 1 Tohm added the function run at the ss_hot crossing stopped at
   the TM0 edge. Fix: abstol of 0.1 pA and rshunt of 100 Gohm in every
-  configuration, which ran all four of those decks. The shunts draw about
-  10 nA in all. A tighter trtol or chgtol also ran them, at up to 30% more
+  configuration, which ran all four of those decks. A shunt draws at most
+  36 pA at 3.6 V. A tighter trtol or chgtol also ran them, at up to 30% more
   time a run. The model bench's core sweep stalled in
   its first step for the same circuit while it held GATE at its bias level
   with VIN still at 0 V; GATE now rises with VIN.
