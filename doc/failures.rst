@@ -179,10 +179,11 @@ Convergence
   0.1 pA cleared the runs without mismatch, but one start-up run of 30 at
   ff_hot (sample 5) still stopped in the CI run at commit e7750b7, and with
   rshunt of 1 Tohm added the function run at the ss_hot crossing stopped at
-  the TM0 edge. Fix: abstol of 0.1 pA and rshunt of 100 Gohm in every
-  configuration, which ran all four of those decks. A shunt draws at most
-  36 pA at 3.6 V. A tighter trtol or chgtol also ran them, at up to 30% more
-  time a run. The model bench's core sweep stalled in
+  the TM0 edge. rshunt of 100 Gohm ran all four of those decks but broke
+  the stability bench's S-parameter loop probe at every crossing corner.
+  Fix: abstol of 0.1 pA and trtol of 1 (7 by default) in every
+  configuration, which ran all four decks and leaves the stability bench's
+  margins as they were, at about 20% more time a transient run. The model bench's core sweep stalled in
   its first step for the same circuit while it held GATE at its bias level
   with VIN still at 0 V; GATE now rises with VIN.
 - **The stability bench did not converge at ss_cold with CC2 at eight units
