@@ -182,10 +182,10 @@ Convergence
   the TM0 edge. rshunt of 100 Gohm ran all four of those decks but broke
   the stability bench's S-parameter loop probe at every crossing corner.
   Fix: abstol of 0.1 pA and trtol of 1 (7 by default) in every
-  configuration, which ran all four decks and leaves the stability bench's
-  margins as they were, at about 20% more time a transient run. The model bench's core sweep stalled in
-  its first step for the same circuit while it held GATE at its bias level
-  with VIN still at 0 V; GATE now rises with VIN.
+  configuration, which ran all four decks and left the stability bench's
+  margins at the ss_hot crossing as they were. The model bench's core sweep
+  stalled in its first step for the same circuit while it held GATE at its
+  bias level with VIN still at 0 V. GATE now rises with VIN.
 - **The stability bench did not converge at ss_cold with CC2 at eight units
   and no cascode filter** ("Too many iterations without convergence", the
   schematic core, twice). That circuit was never kept, and the circuit with
