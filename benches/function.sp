@@ -23,6 +23,10 @@ XDUT vin 0 vout vref ibias en tm1 tm0 atest ldo_top
 RATEST atest 0 10k
 CATEST atest 0 100p
 
+* The power-up transient stopped at VREF with "timestep too small" in a few
+* runs at the default trtol of 7.
+.option trtol=1
+
 .control
 tran 20n 100u uic
 

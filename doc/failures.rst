@@ -181,9 +181,10 @@ Convergence
   rshunt of 1 Tohm added the function run at the ss_hot crossing stopped at
   the TM0 edge. rshunt of 100 Gohm ran all four of those decks but broke
   the stability bench's S-parameter loop probe at every crossing corner.
-  Fix: abstol of 0.1 pA and trtol of 1 (7 by default) in every
-  configuration, which ran all four decks and left the stability bench's
-  margins at the ss_hot crossing as they were. The model bench's core sweep
+  trtol of 1 (7 by default) in every configuration ran all four decks, but
+  then the accuracy bench's transient operating point failed at the ff_cold
+  crossing. Fix: abstol of 0.1 pA in every configuration, and trtol of 1 in
+  the start-up and function decks alone. The model bench's core sweep
   stalled in its first step for the same circuit while it held GATE at its
   bias level with VIN still at 0 V. GATE now rises with VIN.
 - **The stability bench did not converge at ss_cold with CC2 at eight units
