@@ -650,3 +650,15 @@ signoff/ldo.toml BENCH --samples 0``) the worst phase margin is 50.1
 degrees (ss_cold, VIN 3.6 V, 3 mA), PSRR at 1 MHz 22.9 to 25.3 dB at each
 corner's VIN, the start-up peak 1.265 to 1.284 V and the highest VOUT
 within 10 us of a TM edge 1.248 V.
+
+``make crossings`` ran once after these changes (commit 0d0fa13, extracted
+core, no mismatch, exit 0), with the fast load step and noise benches
+added to its list. Over the five crossings the output error stays within
+-0.24 to +0.24%, the phase margin at least 49.9 degrees (ff_cold), the
+undershoot 17.7 to 29.1 mV, the fast load step 54.9 to 93.0 mV, PSRR at
+10 kHz at least 50.5 dB, and PSRR at 1 MHz 21.1 to 26.1 dB except at
+ss_hot with VIN at 1.6 V (19.4 dB), where the stretch row does not apply.
+The output noise from 100 Hz to 1 MHz is 94.9 to 154.4 uVrms, the
+start-up peak at most 1.283 V, the quiescent current up to 110.5 uA
+(ff_hot_low), the model within 1.1 to 1.6% of the transistors, and the
+worst device 3.622 V at ff_cold (XNKS, as at ff_hot).

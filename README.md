@@ -369,7 +369,7 @@ datasheet's plots (`doc/pm_load.png`, `doc/loadstep.png`, `doc/psrr.png`,
 `doc/fast_loadstep.png`), in about 4 minutes on 2 cores.
 
 `make review` repeats the design runs of the review table
-(`doc/design_review.rst`), and `make crossings` runs all ten benches at the
+(`doc/design_review.rst`), and `make crossings` runs all twelve benches at the
 five corner crossings outside CI; its last run's figures are in the review
 table (R4).
 

@@ -133,20 +133,24 @@ with resistors and capacitors at wcs and at bcs (3.3 V).
 
 | Figure | Range over the five crossings | Run |
 |---|---|---|
-| Output error, accuracy sweep | -0.25 to +0.33% | `make crossings`, commit c5c7892 |
-| Phase margin | at least 51.0 degrees (ff_hot_low) | same |
-| Undershoot | 23.6 to 38.5 mV | same |
-| PSRR at 10 kHz | at least 45.3 dB (ss_hot, 1.6 V) | same |
-| Start-up peak | at most 1.257 V (ff_cold) | same |
-| Quiescent current | up to 106.3 uA (ff_hot_low) | same |
+| Output error, accuracy sweep | -0.24 to +0.24% | `make crossings`, commit 0d0fa13 |
+| Phase margin, 0 to 3 mA | at least 49.9 degrees (ff_cold) | same |
+| Undershoot, 1 us edges | 17.7 to 29.1 mV | same |
+| Fast load step, 200 ns edges | 54.9 to 93.0 mV, VOUT within 1.118 to 1.294 V | same |
+| PSRR at 10 kHz | at least 50.5 dB (ss_hot, 1.6 V) | same |
+| PSRR at 1 MHz | 19.4 dB at ss_hot, 1.6 V, and 21.1 to 26.1 dB elsewhere | same |
+| Output noise, 100 Hz to 1 MHz | 94.9 to 154.4 uVrms (ss_hot) | same |
+| Start-up peak | at most 1.283 V (ff_cold) | same |
+| Quiescent current | up to 110.5 uA (ff_hot_low) | same |
 | Test buffer phase margin | at least 64.6 degrees | same |
-| Function error, test load | at most 0.135%, 2.99 to 3.05 mA | `signoff sim design/review.toml function`, commit 37b0f2f |
-| TM-edge peak | at most 1.259 V (ff_cold) | same |
-| Device-voltage bound | 3.666 V (ff_cold) | same |
-| Model undershoot error | 0.5 to 2.0% | `signoff sim design/review.toml model`, commit 37b0f2f |
+| Function error, test load | at most 0.150%, 2.99 to 3.05 mA | same |
+| TM-edge peak | at most 1.244 V (ff_cold) | same |
+| Device voltage, worst device | 3.622 V (ff_cold) | same |
+| Model undershoot error | 1.1 to 1.6% | same |
 
-At ff_cold the device-voltage bound comes from the logic's internal nodes,
-which sink 66 mV below GND while VOUT decays after EN falls.
+At ff_cold the worst device is the test load's keeper switch XNKS, gate to
+drain at the TM0 edge, as at ff_hot. The 1 MHz PSRR at ss_hot, 1.6 V lies
+outside the stretch row, which starts at VIN 1.8 V.
 
 ## Typical performance
 
