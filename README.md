@@ -36,7 +36,7 @@ undershoot. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-From `.ci/run` on a clean clone with an empty HOME at commit a416934, which
+From `.ci/run` on a clean clone with an empty HOME at commit 0d0fa13, which
 runs `signoff run signoff/ldo.toml` and then `signoff run
 signoff/ldo_core.toml` (three corners, 10 or 30 mismatch samples where a row
 asks for them). Every bench simulates the extracted core, with its fingers
@@ -44,59 +44,67 @@ merged (see Drawn core), the control logic as the routed cells, and the
 other blocks from their schematics. The model row compares the Verilog-A
 model with the same transistors, the logic bench simulates the RTL, and the
 flow rows come from the flow's routed design. `signoff/ldo.toml` ends
-`SIGNOFF OPEN`, with only the device-voltage row open in `signoff/pending`,
-and `signoff/ldo_core.toml` ends `SIGNOFF PASS`. The table is made by
+`SIGNOFF OPEN`, with the device-voltage and noise rows and the fault
+`ien_width_as_current` open in `signoff/pending`, and
+`signoff/ldo_core.toml` ends `SIGNOFF PASS`. The table is made by
 `python3 doc/results.py CONFIG RUN_FOLDER "extracted core"` from each run's
 `spec/values.csv` and `report.json`. Lowest and highest are taken over every
 corner, supply and sample of a row, and for a 3-sigma row over the mean -3
 and +3 sigma of each corner. Rows below the specification's are the
 project's own (off state, late bias, TM edge, phase margin with the test
-buffer on, device voltage), and the last table is the core's own
-configuration. In 52 of the 90 accuracy runs an operating point came from
-ngspice's transient fallback, which the sign-off notes. The resistors added
-to the test block and the routed logic's cells change the order in which
-ngspice draws mismatch, so the samples are not those of earlier runs (the
-readout row went from -2.75 to 2.89 mV at commit a1fc222 to -3.44 to
-3.22 mV).
+buffer on, device voltage, noise, fast load step, the model's own
+undershoot), and the last table is the core's own configuration. In 58 of
+the 90 accuracy runs an operating point came from ngspice's transient
+fallback, which the sign-off notes. The PSRR row at 1 MHz is the
+specification's stretch row and is met, 23.4 to 25.7 dB over its 60 runs.
 
-The planted faults are each caught in the run's `faults` group:
+The planted faults stand in the run's `faults` group. All but one are caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `cc2_to_gate` | CC2 returned to GATE, drawn and extracted again | phase margin, 40.3 degrees at tt, 3.6 V, sample 6; judged since commit 26ba550 on the row with the test buffer on, 40.6 degrees at tt, 3.6 V in the CI run at 4f18d5c |
-| `gate_capacitance_hertz` | the model bench reads GATE's capacitance with the frequency in hertz | model row, 98.7 to 110.6% |
-| `ien_width_as_current` | the lower device of IEN's source in ldo_bias typed 5u wide, the current of its comment, in place of 20u | not caught now: the model's own undershoot row reached 157.6 mV at ff_hot against 150 mV at commit ada1441, and 138.8 mV since the output branch went to B = 1.5 (commit 41f08d1); it stands in `signoff/pending` |
+| `cc2_to_gate` | CC2 returned to GATE, drawn and extracted again | phase margin with the test buffer on, 33.6 degrees at tt, 3.6 V |
+| `gate_capacitance_hertz` | the model bench reads GATE's capacitance with the frequency in hertz | model row, 98.2 to 112.2% |
+| `ien_width_as_current` | the lower device of IEN's source in ldo_bias typed 5u wide, the current of its comment, in place of 20u | not caught: the model's own undershoot reached 157.6 mV at ff_hot at commit ada1441, but since the output branch went to B = 1.5 it is 138.8 mV there and the patched copy's model bench stops at tt and ss_cold; it stands in `signoff/pending` |
 | `buf_on_from_tm0` | BUF_ON taken from TM0 in the RTL | logic testbench, 36 failures |
 | `cc2_plate_unwired` (core) | CC2's bottom plates left unwired in the layout | LVS |
 
 | Requirement | Limit | Unit | Lowest | Where | Highest | Where | Status | From |
 |---|---|---|---|---|---|---|---|---|
-| Output within 1.2 V +2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.0502 | ss_cold, 3sigma of 30 samples | 1.2862 | ff_hot, 3sigma of 30 samples | met | extracted core |
-| Output within 1.2 V -2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.2947 | ss_cold, 3sigma of 30 samples | 0.82817 | ff_hot, 3sigma of 30 samples | met | extracted core |
-| Phase margin from 0 mA (divider only) to 3 mA, extracted core | at least 45 | deg | 52.69 | ff_hot vdd=1.6 sample 6 | 73.347 | ff_hot vdd=1.6 sample 6 | met | extracted core |
-| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core | 0 to 150 | mV | 22.135 | ss_cold vdd=3.6 sample 3 | 38.505 | ff_hot vdd=1.6 sample 2 | met | extracted core |
-| PSRR at 10 kHz and 3 mA, VIN 1.8 to 3.6 V | at least 40 | dB | 47.125 | ff_hot vdd=3.6 sample 2 | 51.136 | tt vdd=1.8 sample 3 | met | extracted core |
-| PSRR at 1 MHz and 3 mA, VIN 1.8 to 3.6 V (stretch) | at least 20 | dB | 12.358 | ff_hot vdd=1.8 sample 2 | 13.934 | tt vdd=3.6 sample 6 | missed (stretch) | extracted core |
-| Output within 2% of final from 20 us after enable, 0 mA, VIN 3.6 V | 0 to 2 | % | 3.2154e-06 | ff_hot vdd=3.6 sample 1 | 4.5899e-05 | ff_hot vdd=3.6 sample 2 | met | extracted core |
-| Output never above 1.32 V after enable, 0 mA, VIN 3.6 V | 0 to 1.32 | V | 1.219 | ff_hot vdd=3.6 sample 8 | 1.2607 | ff_hot vdd=3.6 sample 4 | met | extracted core |
-| Test-pin readout within 8 mV of the feedback node into 10 kohm and 100 pF, mismatch 3 sigma | -8 to 8 | mV | -3.4391 | ss_cold vdd=1.6, 3sigma of 30 samples | 3.2193 | tt vdd=1.6, 3sigma of 30 samples | met | extracted core |
-| Quiescent current at typical, divider included, VIN 1.6 to 3.6 V | 0 to 120 | uA | 96.281 | tt vdd=1.6 sample 2 | 104.23 | tt vdd=3.6 sample 6 | met | extracted core |
-| Whole IP with its logic regulates through enable and every test mode, typical | 0 to 2 | % | 0.12834 | tt | 0.12834 | tt | met | extracted core |
-| Whole IP with its logic regulates through enable and every test mode | 0 to 2 | % | 0.12834 | tt | 0.32552 | ff_hot | met | extracted core |
+| Output within 1.2 V +2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -0.87596 | ss_cold, 3sigma of 30 samples | 0.983 | ff_hot, 3sigma of 30 samples | met | extracted core |
+| Output within 1.2 V -2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.0888 | ss_cold, 3sigma of 30 samples | 0.67944 | ff_hot, 3sigma of 30 samples | met | extracted core |
+| Phase margin from 0 mA (divider only) to 3 mA, extracted core | at least 45 | deg | 49.384 | ss_cold vdd=3.6 sample 10 | 73.42 | ff_hot vdd=3.6 sample 3 | met | extracted core |
+| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core | 0 to 150 | mV | 16.494 | ss_cold vdd=3.6 sample 6 | 29.678 | ff_hot vdd=1.6 sample 2 | met | extracted core |
+| PSRR at 10 kHz and 3 mA, VIN 1.8 to 3.6 V | at least 40 | dB | 51.2 | ff_hot vdd=3.6 sample 10 | 69.516 | tt vdd=1.8 sample 3 | met | extracted core |
+| PSRR at 1 MHz and 3 mA, VIN 1.8 to 3.6 V (stretch) | at least 20 | dB | 23.356 | ff_hot vdd=1.8 sample 10 | 25.729 | ss_cold vdd=3.6 sample 6 | met (stretch) | extracted core |
+| Output within 2% of final from 20 us after enable, 0 mA, VIN 3.6 V | 0 to 2 | % | 3.0091e-06 | tt vdd=3.6 sample 4 | 8.7093e-05 | ss_cold vdd=3.6 sample 10 | met | extracted core |
+| Output never above 1.32 V after enable, 0 mA, VIN 3.6 V | 0 to 1.32 | V | 1.2572 | ff_hot vdd=3.6 sample 5 | 1.2996 | ss_cold vdd=3.6 sample 4 | met | extracted core |
+| Test-pin readout within 8 mV of the feedback node into 10 kohm and 100 pF, mismatch 3 sigma | -8 to 8 | mV | -3.1001 | ff_hot vdd=1.6, 3sigma of 30 samples | 3.3834 | ff_hot vdd=1.6, 3sigma of 30 samples | met | extracted core |
+| Quiescent current at typical, divider included, VIN 1.6 to 3.6 V | 0 to 120 | uA | 97.702 | tt vdd=1.6 sample 2 | 104.34 | tt vdd=3.6 sample 8 | met | extracted core |
+| Whole IP with its logic regulates through enable and every test mode, typical | 0 to 2 | % | 0.13183 | tt | 0.13183 | tt | met | extracted core |
+| Whole IP with its logic regulates through enable and every test mode | 0 to 2 | % | 0.13183 | tt | 0.28491 | ss_cold | met | extracted core |
 | On-chip test load of 3 mA, 10% | 2.7 to 3.3 | mA | 2.9859 | ss_cold | 3.0479 | ff_hot | met | extracted core |
-| Phase margin of the test buffer into 10 kohm and 100 pF | at least 45 | deg | 65.806 | ff_hot vdd=3.6 | 72.025 | ss_cold vdd=3.6 | met | extracted core |
-| Verilog-A model against transistors on load-step undershoot | 0 to 15 | % | 1.777 | tt | 3.094 | ss_cold | met | Verilog-A model against the transistors |
+| Phase margin of the test buffer into 10 kohm and 100 pF | at least 45 | deg | 65.802 | ff_hot vdd=3.6 | 72.025 | ss_cold vdd=3.6 | met | extracted core |
+| Verilog-A model against transistors on load-step undershoot | 0 to 15 | % | 1.479 | tt | 2.594 | ff_hot | met | Verilog-A model against the transistors |
 | Self-checking and reset bench of the control logic, failures | 0 to 0 |  | 0 | tt | 0 | tt | met | RTL in Icarus |
 | Worst slack of the routed control logic at slow and fast corners, 5% derate | at least 0 | ns | 39.128 | tt | 39.128 | tt | met | routed netlist of the OpenROAD flow |
 | Routing and DRC violations of the routed control logic | 0 to 0 |  | 0 | tt | 0 | tt | met | routed netlist of the OpenROAD flow |
-| Output below 0.1 V with VIN up and EN at 0.3 V | at most 0.1 | V | 0.015313 | ff_hot vdd=3.6 | 0.01758 | ss_cold vdd=3.6 | met | extracted core |
-| Output below 0.1 V while IBIAS has not arrived, EN high | at most 0.1 | V | 0.015311 | ff_hot vdd=3.6 | 0.017576 | ss_cold vdd=3.6 | met | extracted core |
-| Output below 0.1 V while IBIAS has not arrived, EN low | at most 0.1 | V | 0.01531 | ff_hot vdd=3.6 | 0.017575 | ss_cold vdd=3.6 | met | extracted core |
-| Output never above 1.32 V when IBIAS arrives 10 us after VIN, EN high | at most 1.32 | V | 1.2278 | ff_hot vdd=3.6 | 1.2457 | ss_cold vdd=3.6 | met | extracted core |
-| Output below 0.1 V after 20 us with EN at 0.3 V | at most 0.1 | V | 0.0032381 | ff_hot | 0.010168 | ss_cold | met | extracted core |
-| Output never above 1.32 V within 10 us of any TM edge, whole IP with its logic | at most 1.32 | V | 1.215 | ss_cold | 1.263 | ff_hot | met | extracted core |
-| Phase margin from 0 mA (divider only) to 3 mA with the test buffer on (TM = 10), extracted core | at least 45 | deg | 53.265 | tt tm1=0.9 vdd=1.6 | 73.134 | ff_hot tm1=0.9 vdd=1.6 | met | extracted core |
-| Largest spread of node voltages through the function run, a bound on every device's VDS, VGS and VGD | at most 3.6 | V | 1.7076 | ss_cold | 3.6243 | ff_hot | open, pending | extracted core |
+| Output below 0.1 V with VIN up and EN at 0.3 V | at most 0.1 | V | 0.020549 | ff_hot vdd=3.6 | 0.024053 | ss_cold vdd=3.6 | met | extracted core |
+| Output below 0.1 V while IBIAS has not arrived, EN high | at most 0.1 | V | 0.020542 | ff_hot vdd=3.6 | 0.024049 | ss_cold vdd=3.6 | met | extracted core |
+| Output below 0.1 V while IBIAS has not arrived, EN low | at most 0.1 | V | 0.020541 | ff_hot vdd=3.6 | 0.024048 | ss_cold vdd=3.6 | met | extracted core |
+| Output never above 1.32 V when IBIAS arrives 10 us after VIN, EN high | at most 1.32 | V | 1.2654 | ff_hot vdd=3.6 | 1.291 | ss_cold vdd=3.6 | met | extracted core |
+| Output below 0.1 V after 20 us with EN at 0.3 V | at most 0.1 | V | 0.0030088 | ff_hot | 0.0099682 | ss_cold | met | extracted core |
+| Output never above 1.32 V within 10 us of any TM edge, whole IP with its logic | at most 1.32 | V | 1.2108 | ss_cold | 1.2483 | ff_hot | met | extracted core |
+| Phase margin from 0 mA (divider only) to 3 mA with the test buffer on (TM = 10), extracted core | at least 45 | deg | 50.069 | ss_cold tm1=0.9 vdd=3.6 | 73.547 | ff_hot tm1=0.9 vdd=3.6 | met | extracted core |
+| Each device's largest terminal-to-terminal voltage through the function run (VDS, VGS, VGD, VSB, VDB; across two-terminal devices), the worst device | at most 3.6 | V | 1.6931 | ss_cold | 3.6202 | ff_hot | open, pending | extracted core |
+| Output noise from 100 Hz to 1 MHz at 3 mA, bench reference through 10 kohm | at most 100 | uV | 116.85 | tt | 116.85 | tt | open, pending | extracted core |
+| Output noise from 100 Hz to 1 MHz at 3 mA, no worse than before the noise work | at most 140.8 | uV | 102.06 | ss_cold | 102.06 | ss_cold | met | extracted core |
+| Output noise from 100 Hz to 1 MHz at 3 mA, no worse than before the noise work | at most 202.39 | uV | 146.91 | ff_hot | 146.91 | ff_hot | met | extracted core |
+| Output within 1.08 to 1.32 V for a 0.1 to 3 mA step with 200 ns edges, and back | 0 to 120 | mV | 53.385 | ss_cold vdd=3.6 | 93.027 | ff_hot vdd=1.6 | met | extracted core |
+| Undershoot of the Verilog-A model for the 0.1 to 3 mA step with 1 us edges, parameters from block runs at the corner | 0 to 150 | mV | 17.152 | ss_cold | 28.791 | ff_hot | met | Verilog-A model against the transistors |
+
+| Requirement | Limit | Unit | Lowest | Where | Highest | Where | Status | From |
+|---|---|---|---|---|---|---|---|---|
+| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core with the pass device and 100 pF in place | 0 to 150 | mV | 16.494 | ss_cold vdd=3.6 sample 6 | 29.678 | ff_hot vdd=1.6 sample 2 | met | extracted core |
 
 ## Quiescent budget
 
@@ -223,24 +231,24 @@ tracks lie next to the devices, with the supply's track beside them
 | GATE | Metal2 | right edge, just above the GND strap |
 | VOUT | TopMetal1 | right edge, at the capacitor array |
 
-From `signoff run signoff/ldo_core.toml` in `.ci/run` at commit a416934
-(SIGNOFF PASS, 120 s of its checks on 8 cores), on the extracted core with
+From `signoff run signoff/ldo_core.toml` in `.ci/run` at commit 0d0fa13
+(SIGNOFF PASS, 113 s of its checks on 8 cores), on the extracted core with
 the other blocks around it:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout main and extra rules | no violation |
-| LVS | 55 devices and 10 ports match |
-| Extraction | 2597 fF of wiring capacitance |
-| Area (`ldo_core.area_um2`) | 36574 um2, 187.5 x 195.1 um |
-| Undershoot for a 0.1 to 3 mA step, at most 150 mV | 22.1 to 38.5 mV over 60 runs, largest at ff_hot, 1.6 V, sample 2 |
+| LVS | 63 devices and 10 ports match |
+| Extraction | 2691 fF of wiring capacitance |
+| Area (`ldo_core.area_um2`) | 45191 um2, 223.3 x 202.4 um |
+| Undershoot for a 0.1 to 3 mA step, at most 150 mV | 16.5 to 29.7 mV over 60 runs, largest at ff_hot, 1.6 V, sample 2 |
 | Planted layout fault (CC2's bottom plates left unwired) | caught by LVS |
 
 | Corner | Undershoot at VIN 1.6 V | Undershoot at VIN 3.6 V |
 |---|---|---|
-| tt | 28.0 to 28.7 mV | 26.9 to 27.6 mV |
-| ss_cold | 23.1 to 23.8 mV | 22.1 to 22.8 mV |
-| ff_hot | 37.5 to 38.5 mV | 36.2 to 37.2 mV |
+| tt | 21.1 to 21.9 mV | 20.2 to 20.9 mV |
+| ss_cold | 17.3 to 18.0 mV | 16.5 to 17.1 mV |
+| ff_hot | 28.6 to 29.7 mV | 27.6 to 28.6 mV |
 
 Each load step starts from a power-up transient, so no operating point of
 these runs came from a fallback.
@@ -251,7 +259,7 @@ these runs came from a fallback.
 merge keeps every wiring capacitor and sums each device's widths and junction
 areas, so a device simulates as the PSP model's own multi-finger device, and
 its mismatch is drawn once for the whole device as in the schematic. It cuts
-the core from 248 devices to 43 and a stability run to under a quarter of its time.
+the core from 252 devices to 44 and a stability run to under a quarter of its time.
 On the same mismatch-free runs at tt the merged and the unmerged netlists
 gave phase margins within 0.1 degree and undershoots within 0.3%
 (`signoff sim signoff/ldo.toml stability loadstep --corner tt --samples 0`
@@ -343,24 +351,13 @@ Two commands do all the set-up on a fresh machine:
 
 CI (`.ci/run`) runs `make sim` and then `make check` on its clean clone.
 
-On 8 cores `.ci/run` took 1687 s (28 minutes) at commit a416934, with
-146 minutes of CPU time (145 min 42 s, `user` of `time .ci/run`). The
-sign-off reported 822 s for the specification rows of `signoff/ldo.toml`,
-704 s for its three planted faults and 120 s for the checks of the core's
-own configuration. The stability bench had dropped from ten power-up
-transients a run to five, with the test buffer's case in a row of its own
-without mismatch, which took the CPU time from 183 to 200 minutes (commits
-a1fc222 and e9f3ff4) down to 146 despite the model, logic and flow. The
-wall time grew because signoff runs the three faults side by side on two
-cores each, and the compensation fault's 60 stability runs took 698 s of
-that. The fault is now judged on the row with the test buffer on (6 runs),
-which `signoff sim signoff/ldo.toml stability --at tm1=0.9` of the patched
-copy shows failing at every corner (40.6 to 45.0 degrees at commit
-26ba550). With that, `.ci/run` took 1026 s (17 minutes) and 121 minutes of
-CPU time (121 min 2 s) at commit 4f18d5c: 799 s for the specification
-rows, 75 s for the three faults (the compensation fault caught at
-40.6 degrees, tt, 3.6 V, buffer on) and 116 s for the core's
-configuration, with every figure equal to the run at a416934.
+On 8 cores `.ci/run` took 1051 s (17.5 minutes) at commit 0d0fa13, with
+122 minutes of CPU time (121 min 40 s, `user` of `time .ci/run`): 789 s for
+the specification rows of `signoff/ldo.toml`, 74 s for its four planted
+faults and 113 s for the core's own configuration. The run before the
+cleaner-rail changes took 1148 s and 134 minutes of CPU time. The start-up
+and function decks now run at a trtol of 1 (see the design failures,
+convergence), and the extracted core has one device more.
 
 `make plots` runs the load-step, stability, PSRR, start-up and readout
 testbenches at tt, ss_cold and ff_hot without mismatch and draws the

@@ -91,38 +91,44 @@ RUN_FOLDER COMMIT` from the run's `spec/values.csv` and `report.json`.
 
 | Parameter | Limit | Unit | Min | Min at | Typ | Typ is | Max | Max at | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Output within 1.2 V +2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.05 | ss_cold, 3sigma of 30 samples | 0.05924 | tt mean of 30 samples | 1.286 | ff_hot, 3sigma of 30 samples | met |
-| Output within 1.2 V -2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.295 | ss_cold, 3sigma of 30 samples | -0.2246 | tt mean of 30 samples | 0.8282 | ff_hot, 3sigma of 30 samples | met |
-| Phase margin from 0 mA (divider only) to 3 mA, extracted core | at least 45 | deg | 52.69 | ff_hot vdd=1.6 sample 6 | 62.23 | tt mean of 20 samples (100 values) at vdd=1.6 and vdd=3.6 | 73.35 | ff_hot vdd=1.6 sample 6 | met |
-| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core | 0 to 150 | mV | 22.14 | ss_cold vdd=3.6 sample 3 | 27.78 | tt mean of 20 samples at vdd=1.6 and vdd=3.6 | 38.51 | ff_hot vdd=1.6 sample 2 | met |
-| PSRR at 10 kHz and 3 mA, VIN 1.8 to 3.6 V | at least 40 | dB | 47.12 | ff_hot vdd=3.6 sample 2 | 50.1 | tt mean of 20 samples at vdd=1.8 and vdd=3.6 | 51.14 | tt vdd=1.8 sample 3 | met |
-| PSRR at 1 MHz and 3 mA, VIN 1.8 to 3.6 V (stretch) | at least 20 | dB | 12.36 | ff_hot vdd=1.8 sample 2 | 13.46 | tt mean of 20 samples at vdd=1.8 and vdd=3.6 | 13.93 | tt vdd=3.6 sample 6 | missed (stretch) |
-| Output within 2% of final from 20 us after enable, 0 mA, VIN 3.6 V | 0 to 2 | % | 3.215e-06 | ff_hot vdd=3.6 sample 1 | 2.953e-05 | tt mean of 10 samples at vdd=3.6 | 4.59e-05 | ff_hot vdd=3.6 sample 2 | met |
-| Output never above 1.32 V after enable, 0 mA, VIN 3.6 V | 0 to 1.32 | V | 1.219 | ff_hot vdd=3.6 sample 8 | 1.243 | tt mean of 10 samples at vdd=3.6 | 1.261 | ff_hot vdd=3.6 sample 4 | met |
-| Test-pin readout within 8 mV of the feedback node into 10 kohm and 100 pF, mismatch 3 sigma | -8 to 8 | mV | -3.439 | ss_cold vdd=1.6, 3sigma of 30 samples | -0.104 | tt mean of 30 samples at vdd=1.6 and vdd=3.6 | 3.219 | tt vdd=1.6, 3sigma of 30 samples | met |
-| Quiescent current at typical, divider included, VIN 1.6 to 3.6 V | 0 to 120 | uA | 96.28 | tt vdd=1.6 sample 2 | 100.5 | tt mean of 20 samples at vdd=1.6 and vdd=3.6 | 104.2 | tt vdd=3.6 sample 6 | met |
-| Whole IP with its logic regulates through enable and every test mode, typical | 0 to 2 | % | 0.1283 | tt | 0.1283 | tt nominal | 0.1283 | tt | met |
-| Whole IP with its logic regulates through enable and every test mode | 0 to 2 | % | 0.1283 | tt | 0.1283 | tt nominal | 0.3255 | ff_hot | met |
+| Output within 1.2 V +2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -0.876 | ss_cold, 3sigma of 30 samples | -0.0001632 | tt mean of 30 samples | 0.983 | ff_hot, 3sigma of 30 samples | met |
+| Output within 1.2 V -2% over VIN 1.6 to 3.6 V and load 0 to 3 mA, mismatch 3 sigma | -2 to 2 | % | -1.089 | ss_cold, 3sigma of 30 samples | -0.2064 | tt mean of 30 samples | 0.6794 | ff_hot, 3sigma of 30 samples | met |
+| Phase margin from 0 mA (divider only) to 3 mA, extracted core | at least 45 | deg | 49.38 | ss_cold vdd=3.6 sample 10 | 58.96 | tt mean of 20 samples (100 values) at vdd=1.6 and vdd=3.6 | 73.42 | ff_hot vdd=3.6 sample 3 | met |
+| Undershoot for a 0.1 to 3 mA step with 1 us edges, extracted core | 0 to 150 | mV | 16.49 | ss_cold vdd=3.6 sample 6 | 20.92 | tt mean of 20 samples at vdd=1.6 and vdd=3.6 | 29.68 | ff_hot vdd=1.6 sample 2 | met |
+| PSRR at 10 kHz and 3 mA, VIN 1.8 to 3.6 V | at least 40 | dB | 51.2 | ff_hot vdd=3.6 sample 10 | 58.37 | tt mean of 20 samples at vdd=1.8 and vdd=3.6 | 69.52 | tt vdd=1.8 sample 3 | met |
+| PSRR at 1 MHz and 3 mA, VIN 1.8 to 3.6 V (stretch) | at least 20 | dB | 23.36 | ff_hot vdd=1.8 sample 10 | 24.95 | tt mean of 20 samples at vdd=1.8 and vdd=3.6 | 25.73 | ss_cold vdd=3.6 sample 6 | met (stretch) |
+| Output within 2% of final from 20 us after enable, 0 mA, VIN 3.6 V | 0 to 2 | % | 3.009e-06 | tt vdd=3.6 sample 4 | 2.151e-05 | tt mean of 10 samples at vdd=3.6 | 8.709e-05 | ss_cold vdd=3.6 sample 10 | met |
+| Output never above 1.32 V after enable, 0 mA, VIN 3.6 V | 0 to 1.32 | V | 1.257 | ff_hot vdd=3.6 sample 5 | 1.28 | tt mean of 10 samples at vdd=3.6 | 1.3 | ss_cold vdd=3.6 sample 4 | met |
+| Test-pin readout within 8 mV of the feedback node into 10 kohm and 100 pF, mismatch 3 sigma | -8 to 8 | mV | -3.1 | ff_hot vdd=1.6, 3sigma of 30 samples | 0.1423 | tt mean of 30 samples at vdd=1.6 and vdd=3.6 | 3.383 | ff_hot vdd=1.6, 3sigma of 30 samples | met |
+| Quiescent current at typical, divider included, VIN 1.6 to 3.6 V | 0 to 120 | uA | 97.7 | tt vdd=1.6 sample 2 | 101.4 | tt mean of 20 samples at vdd=1.6 and vdd=3.6 | 104.3 | tt vdd=3.6 sample 8 | met |
+| Whole IP with its logic regulates through enable and every test mode, typical | 0 to 2 | % | 0.1318 | tt | 0.1318 | tt nominal | 0.1318 | tt | met |
+| Whole IP with its logic regulates through enable and every test mode | 0 to 2 | % | 0.1318 | tt | 0.1318 | tt nominal | 0.2849 | ss_cold | met |
 | On-chip test load of 3 mA, 10% | 2.7 to 3.3 | mA | 2.986 | ss_cold | 3.036 | tt nominal | 3.048 | ff_hot | met |
-| Phase margin of the test buffer into 10 kohm and 100 pF | at least 45 | deg | 65.81 | ff_hot vdd=3.6 | 68.74 | tt nominal, mean at vdd=1.6 and vdd=3.6 | 72.03 | ss_cold vdd=3.6 | met |
-| Verilog-A model against transistors on load-step undershoot | 0 to 15 | % | 1.777 | tt | 1.777 | tt nominal | 3.094 | ss_cold | met |
+| Phase margin of the test buffer into 10 kohm and 100 pF | at least 45 | deg | 65.8 | ff_hot vdd=3.6 | 68.74 | tt nominal, mean at vdd=1.6 and vdd=3.6 | 72.03 | ss_cold vdd=3.6 | met |
+| Verilog-A model against transistors on load-step undershoot | 0 to 15 | % | 1.479 | tt | 1.479 | tt nominal | 2.594 | ff_hot | met |
 | Self-checking and reset bench of the control logic, failures | 0 to 0 |  | 0 | tt | 0 | tt nominal | 0 | tt | met |
 | Worst slack of the routed control logic at slow and fast corners, 5% derate | at least 0 | ns | 39.13 | tt | 39.13 | tt nominal | 39.13 | tt | met |
 | Routing and DRC violations of the routed control logic | 0 to 0 |  | 0 | tt | 0 | tt nominal | 0 | tt | met |
-| Output below 0.1 V with VIN up and EN at 0.3 V | at most 0.1 | V | 0.01531 | ff_hot vdd=3.6 | 0.01604 | tt nominal at vdd=3.6 | 0.01758 | ss_cold vdd=3.6 | met |
-| Output below 0.1 V while IBIAS has not arrived, EN high | at most 0.1 | V | 0.01531 | ff_hot vdd=3.6 | 0.01604 | tt nominal at vdd=3.6 | 0.01758 | ss_cold vdd=3.6 | met |
-| Output below 0.1 V while IBIAS has not arrived, EN low | at most 0.1 | V | 0.01531 | ff_hot vdd=3.6 | 0.01604 | tt nominal at vdd=3.6 | 0.01758 | ss_cold vdd=3.6 | met |
-| Output never above 1.32 V when IBIAS arrives 10 us after VIN, EN high | at most 1.32 | V | 1.228 | ff_hot vdd=3.6 | 1.243 | tt nominal at vdd=3.6 | 1.246 | ss_cold vdd=3.6 | met |
-| Output below 0.1 V after 20 us with EN at 0.3 V | at most 0.1 | V | 0.003238 | ff_hot | 0.004485 | tt nominal | 0.01017 | ss_cold | met |
-| Output never above 1.32 V within 10 us of any TM edge, whole IP with its logic | at most 1.32 | V | 1.215 | ss_cold | 1.25 | tt nominal | 1.263 | ff_hot | met |
-| Phase margin from 0 mA (divider only) to 3 mA with the test buffer on (TM = 10), extracted core | at least 45 | deg | 53.26 | tt tm1=0.9 vdd=1.6 | 62.15 | tt nominal, mean of 10 values at tm1=0.9 vdd=1.6 and tm1=0.9 vdd=3.6 | 73.13 | ff_hot tm1=0.9 vdd=1.6 | met |
-| Largest spread of node voltages through the function run, a bound on every device's VDS, VGS and VGD | at most 3.6 | V | 1.708 | ss_cold | 3.342 | tt nominal | 3.624 | ff_hot | open, pending |
+| Output below 0.1 V with VIN up and EN at 0.3 V | at most 0.1 | V | 0.02055 | ff_hot vdd=3.6 | 0.02192 | tt nominal at vdd=3.6 | 0.02405 | ss_cold vdd=3.6 | met |
+| Output below 0.1 V while IBIAS has not arrived, EN high | at most 0.1 | V | 0.02054 | ff_hot vdd=3.6 | 0.02192 | tt nominal at vdd=3.6 | 0.02405 | ss_cold vdd=3.6 | met |
+| Output below 0.1 V while IBIAS has not arrived, EN low | at most 0.1 | V | 0.02054 | ff_hot vdd=3.6 | 0.02191 | tt nominal at vdd=3.6 | 0.02405 | ss_cold vdd=3.6 | met |
+| Output never above 1.32 V when IBIAS arrives 10 us after VIN, EN high | at most 1.32 | V | 1.265 | ff_hot vdd=3.6 | 1.281 | tt nominal at vdd=3.6 | 1.291 | ss_cold vdd=3.6 | met |
+| Output below 0.1 V after 20 us with EN at 0.3 V | at most 0.1 | V | 0.003009 | ff_hot | 0.003813 | tt nominal | 0.009968 | ss_cold | met |
+| Output never above 1.32 V within 10 us of any TM edge, whole IP with its logic | at most 1.32 | V | 1.211 | ss_cold | 1.237 | tt nominal | 1.248 | ff_hot | met |
+| Phase margin from 0 mA (divider only) to 3 mA with the test buffer on (TM = 10), extracted core | at least 45 | deg | 50.07 | ss_cold tm1=0.9 vdd=3.6 | 59.09 | tt nominal, mean of 10 values at tm1=0.9 vdd=1.6 and tm1=0.9 vdd=3.6 | 73.55 | ff_hot tm1=0.9 vdd=3.6 | met |
+| Each device's largest terminal-to-terminal voltage through the function run (VDS, VGS, VGD, VSB, VDB; across two-terminal devices), the worst device | at most 3.6 | V | 1.693 | ss_cold | 3.318 | tt nominal | 3.62 | ff_hot | open, pending |
+| Output noise from 100 Hz to 1 MHz at 3 mA, bench reference through 10 kohm | at most 100 | uV | 116.9 | tt | 116.9 | tt nominal | 116.9 | tt | open, pending |
+| Output noise from 100 Hz to 1 MHz at 3 mA, no worse than before the noise work | at most 140.8 | uV | 102.1 | ss_cold |  | no tt run | 102.1 | ss_cold | met |
+| Output noise from 100 Hz to 1 MHz at 3 mA, no worse than before the noise work | at most 202.39 | uV | 146.9 | ff_hot |  | no tt run | 146.9 | ff_hot | met |
+| Output within 1.08 to 1.32 V for a 0.1 to 3 mA step with 200 ns edges, and back | 0 to 120 | mV | 53.38 | ss_cold vdd=3.6 | 66.6 | tt nominal, mean at vdd=1.6 and vdd=3.6 | 93.03 | ff_hot vdd=1.6 | met |
+| Undershoot of the Verilog-A model for the 0.1 to 3 mA step with 1 us edges, parameters from block runs at the corner | 0 to 150 | mV | 17.15 | ss_cold | 20.19 | tt nominal | 28.79 | ff_hot | met |
 
-From `signoff/ldo.toml`, run folder `build/signoff/ldo` of `.ci/run`, commit a416934 (extracted core, routed logic, the other blocks from their schematics).
+From `signoff/ldo.toml`, run folder `build/signoff/ldo` of `.ci/run`, commit 0d0fa13 (extracted core, routed logic, the other blocks from their schematics).
 
 The device voltage row is open because of the 3.6 V exposure described
-below. The 1 MHz PSRR row is a stretch row of the specification and gates
-nothing.
+below, and the noise row at tt because the output noise is 116.9 uVrms
+against the design target of 100 uVrms. The 1 MHz PSRR row is a stretch
+row of the specification, met with 23.4 dB at worst.
 
 ### Crossing corners
 
@@ -252,55 +258,58 @@ IBIAS excluded:
 
 | State | Window (us) | tt, VIN 3.3 V | ss_cold, VIN 1.6 V | ff_hot, VIN 3.6 V |
 |---|---|---|---|---|
-| EN low, before the first enable | 7 to 10 | 1.803 uA | 1.09 uA | 2.069 uA |
-| TM 00, enabled | 25 to 30 | 101.2 uA | 94.57 uA | 112.1 uA |
-| TM 01, 3 mA test load | 37 to 40 | 3.137 mA | 3.08 mA | 3.16 mA |
-| TM 10, buffer to ATEST | 50 to 55 | 224.4 uA | 216.6 uA | 237 uA |
-| TM 11, both | 63 to 68 | 3.261 mA | 3.204 mA | 3.285 mA |
-| EN low, 15 to 20 us after disable | 95 to 100 | 1.631 uA | 1.094 uA | 1.854 uA |
+| EN low, before the first enable | 7 to 10 | 1.967 uA | 1.201 uA | 2.165 uA |
+| TM 00, enabled | 25 to 30 | 102.2 uA | 95.51 uA | 113 uA |
+| TM 01, 3 mA test load | 37 to 40 | 3.138 mA | 3.081 mA | 3.161 mA |
+| TM 10, buffer to ATEST | 50 to 55 | 225.4 uA | 217.5 uA | 237.8 uA |
+| TM 11, both | 63 to 68 | 3.262 mA | 3.205 mA | 3.286 mA |
+| EN low, 15 to 20 us after disable | 95 to 100 | 1.634 uA | 1.103 uA | 1.857 uA |
 
 From `python3 doc/mode_currents.py RUN_FOLDER` on the `function.raw` of each
 corner of the same run as the table (`signoff run signoff/ldo.toml` in
-`.ci/run`, commit a416934). The test load itself is the step from TM 00 to
+`.ci/run`, commit 0d0fa13). The test load itself is the step from TM 00 to
 TM 01 (3.036, 2.986 and 3.048 mA), which the table's test load row
 reports. With TM = 10 about 100 uA of the increase flows into the 10 kohm
 at ATEST (VFB is 1.0 V), and the rest, 22 to 25 uA, biases the buffer. The
-enabled current at ff_hot rose from 108.7 to 112.1 uA with the routed
-logic's seven cells in place of two. Their leakage is the cause: an
-operating point of the cells alone at ff, 125 C and 1.2 V, with EN high and
-TM low, gives 5.3 uA against 2.0 uA for the two AND cells. The quiescent row
-of the table (TM = 00, 96 to 104 uA at tt over mismatch) comes from the
-quiescent testbench.
+routed logic's seven cells leak about 5.3 uA at ff, 125 C and 1.2 V with EN
+high and TM low (an operating point of the cells alone). The quiescent row
+of the table (TM = 00, 97.7 to 104.3 uA at tt over mismatch) comes from the
+quiescent testbench, and the README splits it by branch.
 
 ## Drawn core
 
 ![Drawn core](ldo_core.png)
 
 The error amplifier and compensation core (`ldo_core`) is drawn by
-`layout/core.py` from the kit's PCells and measures 187.5 x 195.1 um
-(36574 um2). From `signoff run signoff/ldo_core.toml` in the CI run at
-commit a416934, its layout has no DRC violation against the kit's KLayout
-main and extra rules, matches its schematic in LVS (55 devices, 10 ports),
-and carries 2597 fF of extracted wiring capacitance. The pass device, the
+`layout/core.py` from the kit's PCells and measures 223.3 x 202.4 um
+(45191 um2). From `signoff run signoff/ldo_core.toml` in the CI run at
+commit 0d0fa13, its layout has no DRC violation against the kit's KLayout
+main and extra rules, matches its schematic in LVS (63 devices, 10 ports),
+and carries 2691 fF of extracted wiring capacitance. The cascode filter's
+2 pF capacitor and its two rhigh resistors sit beside the compensation
+array. The pass device, the
 100 pF and the other blocks are not drawn yet.
 
 ## Model
 
 `model/ldo.va` is a Verilog-A model of the loop and its load transients for
-OpenVAF. Its 31 parameters come from block runs of the transistors at the
+OpenVAF. Its 32 parameters come from block runs of the transistors at the
 same corner and supply (`benches/model.py`). It is held to the transistors
 on the undershoot of the 0.1 to 3 mA load step, and it also gives VOUT at
-both loads.
+both loads. The cascode filter's feed-forward from VIN into GATE enters as
+a transcapacitance taken at 1 MHz, so the bench also prints the model's
+PSRR at 1 MHz.
 
 | Corner | Undershoot, model | Undershoot, transistors | Error | VOUT at 3 mA, model / transistors |
 |---|---|---|---|---|
-| tt, 3.3 V | 26.58 mV | 27.07 mV | 1.78% | 1.1981 / 1.1985 V |
-| ss_cold, 1.6 V | 22.58 mV | 23.30 mV | 3.09% | 1.1955 / 1.1964 V |
-| ff_hot, 3.6 V | 37.33 mV | 36.62 mV | 1.93% | 1.1982 / 1.2003 V |
+| tt, 3.3 V | 20.19 mV | 20.49 mV | 1.48% | 1.1981 / 1.1984 V |
+| ss_cold, 1.6 V | 17.15 mV | 17.53 mV | 2.13% | 1.1959 / 1.1966 V |
+| ff_hot, 3.6 V | 28.79 mV | 28.06 mV | 2.59% | 1.1986 / 1.2002 V |
 
-From `signoff sim signoff/ldo.toml model --corner tt,ss_cold,ff_hot` at
-commit 37b0f2f, extracted core. At the five crossing corners the error was
-0.5 to 2.0% (`signoff sim design/review.toml model`, same commit). The
+From the model bench of the CI run at commit 0d0fa13, extracted core. The
+model's PSRR at 1 MHz is 25.8, 24.9 and 25.1 dB at tt, ss_cold and ff_hot.
+At the five crossing corners the error was 1.1 to 1.6% (`make crossings`,
+same commit). The
 model has no noise, no start-up path (bias, enables) and no test block
 beyond its load on VOUT.
 
@@ -312,22 +321,22 @@ output) in a 95 x 95 um die. Its self-checking testbench walks every input
 combination and transition and holds EN low with TM unknown, and found no
 failure in 152 checks. The routed design has a worst slack of 39.1 ns
 against a 100 ns virtual clock at the slow and fast Liberty corners with a
-5% derate, and no routing or DRC violation (`signoff sim signoff/ldo.toml
-logic flow` at commit 37b0f2f). EN low clears both outputs, so it also acts
+5% derate, and no routing or DRC violation (the CI run at commit
+0d0fa13). EN low clears both outputs, so it also acts
 as the reset.
 
 ## Device voltages at VIN 3.6 V
 
 Every device on VIN is sg13_hv. The kit's models name 3.3 V as the
 maximum drain-source voltage of these devices. At VIN 3.6 V a device can see
-up to VIN, which is 9% above that maximum. The function testbench bounds
-every device's VDS, VGS and VGD by the largest spread of node voltages
-through its run, and that bound is 3.624 V at ff_hot (device voltage row).
-It exceeds VIN by 24 mV, because kicks of 14 to 24 mV past a rail are left
-inside the logic's output cells, on LOAD_ON and BUF_ON, at the test load's
-gate and on the level shifters' latch nodes. A latch node is across a
-device that also sees VIN, so a latch PMOS sees 3.615 V from source to
-drain.
+up to VIN, which is 9% above that maximum. The function testbench takes each
+device's own largest terminal-to-terminal voltage through its run (VDS,
+VGS, VGD and the bulk junctions), and the worst is 3.620 V at ff_hot
+(device voltage row), with the spread of node voltages, 3.625 V, beside it.
+The test load's keeper switch XNKS sees it from gate to drain, as the load
+gate kicks 20 mV under GND at the TM0 edge. ldo_bias's enable inverter
+output runs 16 mV over VIN at the EN edge (3.616 V), and a latch device of
+the level shifters sees 3.605 V.
 Operation at VIN above 3.3 V therefore relies on the devices tolerating
 3.6 V plus these kicks, which the kit's models do not cover.
 
