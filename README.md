@@ -64,7 +64,7 @@ The planted faults stand in the run's `faults` group. All but one are caught:
 |---|---|---|
 | `cc2_to_gate` | CC2 returned to GATE, drawn and extracted again | phase margin with the test buffer on, 33.6 degrees at tt, 3.6 V |
 | `gate_capacitance_hertz` | the model bench reads GATE's capacitance with the frequency in hertz | model row, 98.2 to 112.2% |
-| `ien_width_as_current` | the lower device of IEN's source in ldo_bias typed 5u wide, the current of its comment, in place of 20u | not caught: the model's own undershoot reached 157.6 mV at ff_hot at commit ada1441, but since the output branch went to B = 1.5 it is 138.8 mV there and the patched copy's model bench stops at tt and ss_cold; it stands in `signoff/pending` |
+| `ien_width_as_current` | the lower device of IEN's source in ldo_bias typed 5u wide, the current of its comment, in place of 20u | not caught: the model's own undershoot reached 157.6 mV at ff_hot at commit ada1441, 138.8 mV since the output branch went to B = 1.5, and the patched copy's model PSRR run does not regulate at tt and ff_hot; it stands in `signoff/pending` |
 | `buf_on_from_tm0` | BUF_ON taken from TM0 in the RTL | logic testbench, 36 failures |
 | `cc2_plate_unwired` (core) | CC2's bottom plates left unwired in the layout | LVS |
 

@@ -336,7 +336,7 @@ VGS, VGD and the bulk junctions), and the worst is 3.620 V at ff_hot
 The test load's keeper switch XNKS sees it from gate to drain, as the load
 gate kicks 20 mV under GND at the TM0 edge. ldo_bias's enable inverter
 output runs 16 mV over VIN at the EN edge (3.616 V), and a latch device of
-the level shifters sees 3.605 V.
+the level shifters saw 3.605 V in the function run at commit 47a0bda.
 Operation at VIN above 3.3 V therefore relies on the devices tolerating
 3.6 V plus these kicks, which the kit's models do not cover.
 
