@@ -620,7 +620,9 @@ blocks from their schematics.
      - low
      - PSRR bench swept to 10 MHz at 3 mA, three corners, extracted core
        (the datasheet's PSRR curve).
-     - See the datasheet's PSRR curve and its run.
+     - No peak. The rejection holds a shoulder of 22 to 25 dB up to about
+       1.3 MHz and falls to about 9 dB at 10 MHz (``make plots`` at commit
+       e445924, the datasheet's PSRR curve).
    * - P12
      - In a fast VIN ramp with EN high XMPC's gate lags near GND and its
        VSG approaches VIN.
