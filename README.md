@@ -354,7 +354,9 @@ CI (`.ci/run`) runs `make sim` and then `make check` on its clean clone.
 On 8 cores `.ci/run` took 1051 s (17.5 minutes) at commit 0d0fa13, with
 122 minutes of CPU time (121 min 40 s, `user` of `time .ci/run`): 789 s for
 the specification rows of `signoff/ldo.toml`, 74 s for its four planted
-faults and 113 s for the core's own configuration. The run before the
+faults and 113 s for the core's own configuration. The last run, at commit
+4eae622 with only documents changed since, took 1121 s (18.7 minutes) and
+131 minutes of CPU time (130 min 58 s), with the same verdicts. The run before the
 cleaner-rail changes took 1148 s and 134 minutes of CPU time. The start-up
 and function decks now run at a trtol of 1 (see the design failures,
 convergence), and the extracted core has one device more.
