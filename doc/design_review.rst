@@ -461,8 +461,9 @@ named.
        4800 um wide (76.4, 60.0 and 121.4 mV on the model, 74.2, 59.3 and
        108.4 mV on the transistors), CC1 returned to GATE (85.5, 75.8 and
        111.7 mV on the model, 54.3, 48.8 and 68.7 mV on the transistors),
-       and the upper device of IEN's source at 8 um wide or 10 um long (at
-       most 32.9 and 34.6 mV). Since the model bench also prints the
+       the upper device of IEN's source at 8 um wide or 10 um long (at
+       most 32.9 and 34.6 mV), and the divider's units typed 380 um long
+       (at most 32.7 mV on the model and 35.6 mV on the transistors). Since the model bench also prints the
        model's PSRR, the patched copy's PSRR run does not regulate at tt
        and ff_hot (CI run at commit 0d0fa13).
    * - T2
