@@ -446,6 +446,14 @@ Model
   swept with its drain at ground still had its VSD sweeps to pin the law.
   The kept fault reads GATE's capacitance with the frequency in hertz, 2 pi
   times too large.
+- **The circuit fault aimed at the model's own undershoot was lost with the
+  output branch at B = 1.5.** The IEN slip in ldo_bias gave 157.6 mV at
+  ff_hot with B = 1 and 138.8 mV after, against 150 mV, and the model's
+  PSRR run of the patched copy no longer regulates at tt and ff_hot. A
+  third of ldo_cout's units, a pass device ten times as wide, CC1 on GATE
+  and a divider ten times as long all stayed under 150 mV, because the
+  1 us step is slow against the loop. Not fixed. The fault stands in
+  ``signoff/pending`` with the slips tried (review table, T1).
 
 Control logic
 -------------
@@ -477,3 +485,8 @@ Continuous integration
   fault alone took 698 s. Fix: the fault is judged on the row with the test
   buffer on, six runs without mismatch, which it fails at every corner
   (40.6 to 45.0 degrees). CI then took 17 minutes.
+- **The compensation fault's patch stopped applying** when CC2 went from 7
+  to 10 units, and the CI run at commit e7750b7 reported it as an error of
+  the faults group. Fix: the patch made again on the new ldo_hcc, with all
+  ten CC2 units on GATE. It fails the phase margin row with the test buffer
+  on at 33.6 degrees.

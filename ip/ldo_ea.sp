@@ -13,7 +13,7 @@ XRCB NCB GND GND rppd w=0.5u l=80u                     ; 42 kohm at 2.5 uA, lift
 XMNCS VCP IEN GND GND sg13_hv_nmos w=9u l=2u ng=10     ; 2.5 uA
 XMPCB VCP VCP VIN VIN sg13_hv_pmos w=4u l=2u ng=2      ; gm/ID 6, VCP one Vdsat below the buffer's gate
 
-* Above 160 kHz the PMOS buffer's gate stays at the filter's level while VIN
+* Above about 140 kHz the PMOS buffer's gate stays at the filter's level while VIN
 * moves, so VIN's ripple across XMPF and XMPO flows through XMPC into GATE and
 * GATE follows VIN. The stage-1 cascodes stay on VCP.
 XRF1 VCP VCPM GND rhigh w=0.5u l=92u                   ; 500 kohm in two, fits beside the rppd row
@@ -37,8 +37,8 @@ XMN3 D3 D3 GND GND sg13_hv_nmos w=3.6u l=4u ng=4       ; plain diode, a cascode 
 * OUTPUT BRANCH
 XMPO CBP D2 VIN VIN sg13_hv_pmos w=12u l=2u ng=6       ; B = 1.5, the fixed devices' noise at the input falls as 1/B
 XMPF CBP IEP VIN VIN sg13_hv_pmos w=200u l=3.5u ng=20  ; fixed 14 uA, 700 um2 for 0.2% sigma at VSD 0.17 V
-XMPC GATE VCPF CBP VIN sg13_hv_pmos w=48u l=0.5u ng=8  ; PMOS current buffer, gm 230 uS at 16 uA
-XMNC GATE VCN CBN GND sg13_hv_nmos w=24u l=0.5u ng=4   ; NMOS current buffer, gm 305 uS at 16 uA
+XMPC GATE VCPF CBP VIN sg13_hv_pmos w=48u l=0.5u ng=8  ; PMOS current buffer at 17.4 uA, 14.4 fixed and 3 from XMPO
+XMNC GATE VCN CBN GND sg13_hv_nmos w=24u l=0.5u ng=4   ; NMOS current buffer, as XMPC
 XMNF CBN NF SF GND sg13_hv_nmos w=250u l=8u ng=20      ; copy of XMPR, 2000 um2 for 0.2% sigma
 XRNF SF GND GND rppd w=4u l=114u                       ; 7.5 kohm, gm*R of 1.5 makes the sink 2.5 times less sensitive to VT
 XMNO CBN D3 GND GND sg13_hv_nmos w=5.4u l=4u ng=6      ; B = 1.5

@@ -1,5 +1,5 @@
 .subckt ldo_hcc VOUT CBN CBP
-* Split as (gm+gmb)(MNC)/CC1 = (gm+gmb)(MPC)/CC2, 366 uS against 326 uS at tt
+* Split as (gm+gmb)(MNC)/CC1 = (gm+gmb)(MPC)/CC2, 366 uS against 326 uS at tt with B = 1
 * The sum of 21 units holds the phase margin at 0 mA and at 3 mA alike
 * Units of 8.46 x 8.46 um, 108.7 fF each from the kit's typical area and edge terms
 * CC1, 11 units, 1.196 pF

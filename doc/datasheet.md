@@ -238,7 +238,7 @@ ATEST - VFB with TM = 10 into 10 kohm and 100 pF, as the readout bench sees
 it at its operating point (`signoff sim signoff/ldo.toml readout --corner
 tt,ss_cold,ff_hot --samples 0 --at vdd=1.6,2,2.4,2.8,3.3,3.6`). Without
 mismatch the error is 22 to 39 uV. The readout row of the table, with
-mismatch, spans -3.44 to 3.22 mV at 3 sigma (`.ci/run`, commit a416934).
+mismatch, spans -3.10 to 3.38 mV at 3 sigma (`.ci/run`, commit 0d0fa13).
 
 ## Test modes
 
