@@ -355,8 +355,10 @@ On 8 cores `.ci/run` took 1051 s (17.5 minutes) at commit 0d0fa13, with
 122 minutes of CPU time (121 min 40 s, `user` of `time .ci/run`): 789 s for
 the specification rows of `signoff/ldo.toml`, 74 s for its four planted
 faults and 113 s for the core's own configuration. The last run, at commit
-4eae622 with only documents changed since, took 1121 s (18.7 minutes) and
-131 minutes of CPU time (130 min 58 s), with the same verdicts. The run before the
+a538894, after comment-only changes to ldo_ea and ldo_hcc and the
+compensation fault's patch made again on them, took 1090 s (18.2 minutes)
+and 127 minutes of CPU time (127 min 30 s), with the same verdicts and the
+four caught faults caught. The run before the
 cleaner-rail changes took 1148 s and 134 minutes of CPU time. The start-up
 and function decks now run at a trtol of 1 (see the design failures,
 convergence), and the extracted core has one device more.
