@@ -452,8 +452,10 @@ Model
   PSRR run of the patched copy no longer regulates at tt and ff_hot. A
   third of ldo_cout's units, a pass device ten times as wide, CC1 on GATE
   and a divider ten times as long all stayed under 150 mV, because the
-  1 us step is slow against the loop. Not fixed. The fault stands in
-  ``signoff/pending`` with the slips tried (review table, T1).
+  1 us step is slow against the loop. The fault stands in
+  ``signoff/pending`` with the slips tried (review table, T1). A second
+  model row, the model's own PSRR at 1 MHz, catches a slip in the cascode
+  gates' filter capacitor instead.
 
 Control logic
 -------------

@@ -65,6 +65,7 @@ The planted faults stand in the run's `faults` group. All but one are caught:
 | `cc2_to_gate` | CC2 returned to GATE, drawn and extracted again | phase margin with the test buffer on, 33.6 degrees at tt, 3.6 V |
 | `gate_capacitance_hertz` | the model bench reads GATE's capacitance with the frequency in hertz | model row, 98.2 to 112.2% |
 | `ien_width_as_current` | the lower device of IEN's source in ldo_bias typed 5u wide, the current of its comment, in place of 20u | not caught: the model's own undershoot reached 157.6 mV at ff_hot at commit ada1441, 138.8 mV since the output branch went to B = 1.5, and the patched copy's model PSRR run does not regulate at tt and ff_hot; it stands in `signoff/pending` |
+| `filter_cap_tenth` | the filter capacitor of ldo_ea's cascode gates typed 3.6u by 3.6u in place of 36u by 36u | the model's own PSRR at 1 MHz, 14.9, 13.8 and 14.7 dB at tt, ss_cold and ff_hot against 20 dB (the transistors 13.1 to 15.4 dB) |
 | `buf_on_from_tm0` | BUF_ON taken from TM0 in the RTL | logic testbench, 36 failures |
 | `cc2_plate_unwired` (core) | CC2's bottom plates left unwired in the layout | LVS |
 
@@ -300,7 +301,12 @@ the frequency in hertz and must fail the model row. The own row
 `model_undershoot_mv` judges the model's own undershoot against the
 specification's 150 mV, and the circuit fault
 `tests/faults/ien_width_as_current.patch`, a slip in ldo_bias that the
-model's block runs follow, must fail it.
+model's block runs follow, was aimed at it and is no longer caught (see the
+fault table). The own row `model_psrr_1m_db` judges the model's ripple
+rejection at 1 MHz against the specification's stretch row of 20 dB, and
+the circuit fault `tests/faults/filter_cap_tenth.patch`, a slip in ldo_ea
+that the model follows through its feed-forward from VIN into GATE, must
+fail it.
 
 ## Control logic
 
