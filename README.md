@@ -53,7 +53,7 @@ corner, supply and sample of a row, and for a 3-sigma row over the mean -3
 and +3 sigma of each corner. Rows below the specification's are the
 project's own (off state, late bias, TM edge, phase margin with the test
 buffer on, device voltage, noise, fast load step, the model's own
-undershoot), and the last table is the core's own configuration. In 58 of
+undershoot and PSRR), and the last table is the core's own configuration. In 58 of
 the 90 accuracy runs an operating point came from ngspice's transient
 fallback, which the sign-off notes. The PSRR row at 1 MHz is the
 specification's stretch row and is met, 23.4 to 25.7 dB over its 60 runs.
