@@ -363,8 +363,12 @@ the specification rows of `signoff/ldo.toml`, 74 s for its four planted
 faults and 113 s for the core's own configuration. The last run, at commit
 a538894, after comment-only changes to ldo_ea and ldo_hcc and the
 compensation fault's patch made again on them, took 1090 s (18.2 minutes)
-and 127 minutes of CPU time (127 min 30 s), with the same verdicts. Three
-of the four faults of `signoff/ldo.toml` and the core's layout fault were
+and 127 minutes of CPU time (127 min 30 s), with the same verdicts. The
+last run, at commit a3a54a2 with the model's PSRR row and the filter
+capacitor fault added, took 1136 s (18.9 minutes) and 127 minutes of CPU
+time (126 min 54 s): 812 s for the specification rows and 147 s for the
+five planted faults of `signoff/ldo.toml`, four of them caught, and the
+core's own configuration ended `SIGNOFF PASS` with its layout fault
 caught. The run before the
 cleaner-rail changes took 1148 s and 134 minutes of CPU time. The start-up
 and function decks now run at a trtol of 1 (see the design failures,
