@@ -470,11 +470,12 @@ named.
        model's PSRR at 1 MHz, ``model.psrr_1m_model_db``, at least the
        stretch row's 20 dB at tt, ss_cold and ff_hot) and the slip
        ``filter_cap_tenth``, XCF in ``ldo_ea`` typed 3.6u by 3.6u in place
-       of 36u by 36u. With it the model gives 14.9, 13.8 and 14.7 dB and
+       of 36u by 36u. With it the model gives 14.7, 14.9 and 13.8 dB and
        the transistors (psrr bench, 10 mismatch samples at 1.8 and 3.6 V)
        14.1 to 14.9, 14.5 to 15.4 and 13.1 to 14.1 dB at tt, ss_cold and
-       ff_hot; without it the model gives 24.9, 25.1 and 25.8 dB (CI run
-       at commit 0d0fa13). Caught at all three corners with ``signoff run
+       ff_hot; without it the model gives 25.8, 24.9 and 25.1 dB (CI run
+       at commit a3a54a2, where the fault was caught at all three corners
+       as well). Caught at all three corners with ``signoff run
        --only spec,faults -j 2`` on a test configuration holding only the
        model bench, this row and this fault (run folder
        ``build/signoff/fault``), and the patched copy's psrr bench with

@@ -65,7 +65,7 @@ The planted faults stand in the run's `faults` group. All but one are caught:
 | `cc2_to_gate` | CC2 returned to GATE, drawn and extracted again | phase margin with the test buffer on, 33.6 degrees at tt, 3.6 V |
 | `gate_capacitance_hertz` | the model bench reads GATE's capacitance with the frequency in hertz | model row, 98.2 to 112.2% |
 | `ien_width_as_current` | the lower device of IEN's source in ldo_bias typed 5u wide, the current of its comment, in place of 20u | not caught: the model's own undershoot reached 157.6 mV at ff_hot at commit ada1441, 138.8 mV since the output branch went to B = 1.5, and the patched copy's model PSRR run does not regulate at tt and ff_hot; it stands in `signoff/pending` |
-| `filter_cap_tenth` | the filter capacitor of ldo_ea's cascode gates typed 3.6u by 3.6u in place of 36u by 36u | the model's own PSRR at 1 MHz, 14.9, 13.8 and 14.7 dB at tt, ss_cold and ff_hot against 20 dB (the transistors 13.1 to 15.4 dB) |
+| `filter_cap_tenth` | the filter capacitor of ldo_ea's cascode gates typed 3.6u by 3.6u in place of 36u by 36u | the model's own PSRR at 1 MHz, 14.7, 14.9 and 13.8 dB at tt, ss_cold and ff_hot against 20 dB (the transistors 13.1 to 15.4 dB) |
 | `buf_on_from_tm0` | BUF_ON taken from TM0 in the RTL | logic testbench, 36 failures |
 | `cc2_plate_unwired` (core) | CC2's bottom plates left unwired in the layout | LVS |
 
@@ -102,6 +102,7 @@ The planted faults stand in the run's `faults` group. All but one are caught:
 | Output noise from 100 Hz to 1 MHz at 3 mA, no worse than before the noise work | at most 202.39 | uV | 146.91 | ff_hot | 146.91 | ff_hot | met | extracted core |
 | Output within 1.08 to 1.32 V for a 0.1 to 3 mA step with 200 ns edges, and back | 0 to 120 | mV | 53.385 | ss_cold vdd=3.6 | 93.027 | ff_hot vdd=1.6 | met | extracted core |
 | Undershoot of the Verilog-A model for the 0.1 to 3 mA step with 1 us edges, parameters from block runs at the corner | 0 to 150 | mV | 17.152 | ss_cold | 28.791 | ff_hot | met | Verilog-A model against the transistors |
+| PSRR of the Verilog-A model at 1 MHz and 3 mA, parameters from block runs at the corner | at least 20 | dB | 24.85 | ss_cold | 25.81 | tt | met | Verilog-A model against the transistors |
 
 | Requirement | Limit | Unit | Lowest | Where | Highest | Where | Status | From |
 |---|---|---|---|---|---|---|---|---|
