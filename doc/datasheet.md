@@ -122,8 +122,9 @@ RUN_FOLDER COMMIT` from the run's `spec/values.csv` and `report.json`.
 | Output noise from 100 Hz to 1 MHz at 3 mA, no worse than before the noise work | at most 202.39 | uV | 146.9 | ff_hot |  | no tt run | 146.9 | ff_hot | met |
 | Output within 1.08 to 1.32 V for a 0.1 to 3 mA step with 200 ns edges, and back | 0 to 120 | mV | 53.38 | ss_cold vdd=3.6 | 66.6 | tt nominal, mean at vdd=1.6 and vdd=3.6 | 93.03 | ff_hot vdd=1.6 | met |
 | Undershoot of the Verilog-A model for the 0.1 to 3 mA step with 1 us edges, parameters from block runs at the corner | 0 to 150 | mV | 17.15 | ss_cold | 20.19 | tt nominal | 28.79 | ff_hot | met |
+| PSRR of the Verilog-A model at 1 MHz and 3 mA, parameters from block runs at the corner | at least 20 | dB | 24.85 | ss_cold | 25.81 | tt nominal | 25.81 | tt | met |
 
-From `signoff/ldo.toml`, run folder `build/signoff/ldo` of `.ci/run`, commit 0d0fa13 (extracted core, routed logic, the other blocks from their schematics).
+From `signoff/ldo.toml`, run folder `build/signoff/ldo` of `.ci/run`, commit a3a54a2 (extracted core, routed logic, the other blocks from their schematics).
 
 The device voltage row is open because of the 3.6 V exposure described
 below, and the noise row at tt because the output noise is 116.9 uVrms
