@@ -479,7 +479,11 @@ named.
        --only spec,faults -j 2`` on a test configuration holding only the
        model bench, this row and this fault (run folder
        ``build/signoff/fault``), and the patched copy's psrr bench with
-       ``signoff sim signoff/ldo.toml psrr --corner C`` on a clone.
+       ``signoff sim signoff/ldo.toml psrr --corner C`` on a clone. The
+       transfer curves (``psrr.raw`` of ff_hot, 3.6 V, sample 1, of that
+       clone and of the CI run at 4aff736) show that the patched copy loses
+       the feed-forward's rise near 1 MHz: 13.7 against 24.7 dB at 1 MHz,
+       32.3 against 38.6 dB at 100 kHz and 49.7 against 52.0 dB at 10 kHz.
    * - T2
      - ``make sim``, the README's main command, fails on a fresh clone: the
        extracted core is not built, and it asks for the flow's tools.

@@ -36,7 +36,7 @@ undershoot. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-From `.ci/run` on a clean clone with an empty HOME at commit 0d0fa13, which
+From `.ci/run` on a clean clone with an empty HOME at commit a3a54a2, which
 runs `signoff run signoff/ldo.toml` and then `signoff run
 signoff/ldo_core.toml` (three corners, 10 or 30 mismatch samples where a row
 asks for them). Every bench simulates the extracted core, with its fingers
@@ -65,7 +65,7 @@ The planted faults stand in the run's `faults` group. All but one are caught:
 | `cc2_to_gate` | CC2 returned to GATE, drawn and extracted again | phase margin with the test buffer on, 33.6 degrees at tt, 3.6 V |
 | `gate_capacitance_hertz` | the model bench reads GATE's capacitance with the frequency in hertz | model row, 98.2 to 112.2% |
 | `ien_width_as_current` | the lower device of IEN's source in ldo_bias typed 5u wide, the current of its comment, in place of 20u | not caught: the model's own undershoot reached 157.6 mV at ff_hot at commit ada1441, 138.8 mV since the output branch went to B = 1.5, and the patched copy's model PSRR run does not regulate at tt and ff_hot; it stands in `signoff/pending` |
-| `filter_cap_tenth` | the filter capacitor of ldo_ea's cascode gates typed 3.6u by 3.6u in place of 36u by 36u | the model's own PSRR at 1 MHz, 14.7, 14.9 and 13.8 dB at tt, ss_cold and ff_hot against 20 dB (the transistors 13.1 to 15.4 dB) |
+| `filter_cap_tenth` | the filter capacitor of ldo_ea's cascode gates typed 3.6u by 3.6u in place of 36u by 36u | the model's own PSRR at 1 MHz, 14.7, 14.9 and 13.8 dB at tt, ss_cold and ff_hot against 20 dB, in the faults group of the CI run at a3a54a2 (the transistors 13.1 to 15.4 dB, psrr bench on a patched clone, review table T1) |
 | `buf_on_from_tm0` | BUF_ON taken from TM0 in the RTL | logic testbench, 36 failures |
 | `cc2_plate_unwired` (core) | CC2's bottom plates left unwired in the layout | LVS |
 
