@@ -622,8 +622,7 @@ blocks from their schematics.
      - Fast VIN steps and TM edges take CBP away from VIN faster than the
        filter can follow, so XMPF and XMPO may leave saturation.
      - medium
-     - Function bench (every TM edge), extracted core. VIN steps with
-       1 us edges were not run, since no bench of the project makes them.
+     - Function bench (every TM edge), extracted core.
      - Highest VOUT within 10 us of a TM edge 1.265 V (ff_hot), lowest
        1.162 V.
    * - P10
@@ -646,10 +645,15 @@ blocks from their schematics.
      - In a fast VIN ramp with EN high XMPC's gate lags near GND and its
        VSG approaches VIN.
      - low
-     - Device-voltage row through the function run, extracted core. A
-       1 us VIN ramp with EN high was not run.
+     - Device-voltage row through the function run, extracted core.
      - Worst device 3.620 V at ff_hot as before (the test load's keeper
        switch). No device of ldo_ea is among the five worst.
+   * - P9, P12
+     - Fast VIN steps.
+     - medium
+     - ``line_step`` bench, 1 to 100 us edges, 0 and 3 mA, commit 61cdf59.
+     - Within 2% from 30 us edges; 1 us edges: 0.74 to 2.55 V, devices to
+       3.612 V (0 mA).
    * - P13
      - VCPF is high impedance, so its wiring must keep clear of GATE and
        VIN, and XCF's Metal5 plate must be on GND.

@@ -391,6 +391,29 @@ Test block
   size formula of that deck was wrong, so Cc was missing. Fix: side =
   sqrt(C / 1.5 fF/um2).
 
+Supply moves
+------------
+
+- **VOUT out of its band when VIN moves fast while the regulator
+  regulates.** VIN moved from 1.8 to 3.6 V and back with 1 us edges took
+  VOUT to 0.74 to 0.99 V on the rise at 0 mA (under GND at 3 mA, where the
+  bench's ideal current load keeps drawing) and to 2.32 to 2.55 V on the
+  fall; 10 us edges still reached 1.880 V at ss_cold. Cause, from the node
+  voltages of the tt runs with 1 us edges: on the rise ENA, the
+  current-starved enable level of ldo_bias, lags VIN by 1.04 V 1 us after
+  the edge began (VIN 3.60 V, ENA 2.56 V), so XMPU and the other ENA-gated
+  holds conduct and GATE rises to 3.49 to 3.55 V, which turns the pass
+  device off; on the fall VCPF, the gate of XMPC behind its 500 kohm and
+  2 pF filter, stays at 2.08 V while CBP follows VIN down to 1.80 V, so XMPC
+  cuts off, XMNC pulls GATE to 0.15 to 0.30 V and the pass device turns
+  fully on. No circuit change went in. Fix: the datasheet states a VIN slew
+  of at most 0.06 V/us while enabled, 1.8 V in 30 us, the fastest of the
+  edges run (1, 10, 30 and 100 us) at which VOUT stayed within 1.2 V +/-2%
+  at every corner and load (1.55% at worst, ss_cold, 0 mA), and the own row
+  line_slew holds that slew at three corners, 0 and 3 mA. Runs: ``signoff
+  sim signoff/ldo.toml line_step --corner tt,ss_cold,ff_hot --samples 0 --at
+  vdd=3.6 --at edge=1u,10u,30u,100u --at iload=0,3m`` at commit 61cdf59.
+
 Layout
 ------
 

@@ -2,12 +2,13 @@
 
 A capless low-dropout regulator, hard IP on IHP SG13G2. It supplies a 1.2 V
 rail within 2% to the pixel column readout of an image sensor, from a raw
-input of 1.6 to 3.6 V, at 0 to 3 mA, over -40 to 125 C. Its only output
-capacitor is 100 pF of cap_cmim inside the block. The loop is stabilised by
-hybrid-cascode compensation: the NMOS and PMOS cascodes of the error
-amplifier's push-pull output branch act as current buffers, and each carries
-part of the compensation capacitance from VOUT into the pass gate ("Low-Dropout
-Regulators: Hybrid-Cascode Compensation to Improve Stability in Nano-Scale CMOS
+input of 1.6 to 3.6 V that slews at most 0.06 V/us while enabled, at 0 to
+3 mA, over -40 to 125 C. Its only output capacitor is 100 pF of cap_cmim
+inside the block. The loop is stabilised by hybrid-cascode compensation:
+the NMOS and PMOS cascodes of the error amplifier's push-pull output branch
+act as current buffers, and each carries part of the compensation
+capacitance from VOUT into the pass gate ("Low-Dropout Regulators:
+Hybrid-Cascode Compensation to Improve Stability in Nano-Scale CMOS
 Technologies", Section II).
 
 The whole regulator exists as transistor-level SPICE and is simulated in
@@ -132,7 +133,7 @@ prints it (commit 41f08d1).
 
 | Pin | Kind | Level | Function |
 |---|---|---|---|
-| VIN | supply | 1.6 to 3.6 V | raw input |
+| VIN | supply | 1.6 to 3.6 V | raw input, slewing at most 0.06 V/us while enabled |
 | GND | ground | 0 V | |
 | VOUT | output | 1.2 V | regulated rail, 0 to 3 mA, 100 pF inside |
 | VREF | analog input | 1.0 V | reference, from a 10 kohm source |

@@ -44,7 +44,7 @@ shifters through 10 kohm and 600 fF, which slows its edge to 12 to 19 ns
 
 | Pin | Kind | Level | Function |
 |---|---|---|---|
-| VIN | supply | 1.6 to 3.6 V | raw input, every device on it is sg13_hv |
+| VIN | supply | 1.6 to 3.6 V | raw input, slewing at most 0.06 V/us while enabled; every device on it is sg13_hv |
 | GND | ground | 0 V | |
 | VOUT | output | 1.2 V | regulated rail, 0 to 3 mA, 100 pF inside |
 | VREF | analog input | 1.0 V | reference, from a 10 kohm source |
@@ -58,6 +58,7 @@ shifters through 10 kohm and 600 fF, which slows its edge to 12 to 19 ns
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | Input voltage VIN | 1.6 | 3.3 | 3.6 | V |
+| VIN slew rate while enabled | | | 0.06 | V/us |
 | Temperature | -40 | 27 | 125 | C |
 | Load current | 0 | | 3 | mA |
 | External output capacitance | | none | | |
@@ -67,8 +68,28 @@ shifters through 10 kohm and 600 fF, which slows its edge to 12 to 19 ns
 | EN, TM1, TM0 low | | | 0.3 | V |
 | ATEST load (as characterised) | | 10 kohm and 100 pF to GND | | |
 
-The EN and TM levels hold at any VIN. Every figure below is taken at three
-corners:
+The EN and TM levels hold at any VIN. VIN may move while the regulator
+regulates at up to 0.06 V/us, 1.8 V in 30 us (VIN slew row). Faster VIN
+steps fail. A fast rise turns the pass device off, because the enable
+level ENA of ldo_bias lags VIN by up to 1 V and its holds pull GATE to VIN;
+a fast fall turns it fully on, because the filtered gate of the PMOS
+current buffer (VCPF) lags above CBP, and GATE is pulled low. VOUT then
+leaves its band by up to volts: 2.32 to 2.55 V for a 1.8 V fall in 1 us,
+and 0.74 to 0.99 V at 0 mA for a 1.8 V rise in 1 us, while at 3 mA the
+bench's ideal current load pulls VOUT under GND.
+
+| VIN edge, 1.8 to 3.6 V and back | Slew | VOUT, worst of three corners and 0 and 3 mA |
+|---|---|---|
+| 1 us | 1.8 V/us | 2.55 V peak, under GND at 3 mA |
+| 10 us | 0.18 V/us | 1.880 V peak (ss_cold, 0 mA), 56.7% off |
+| 30 us | 0.06 V/us | 1.218 V peak (ss_cold, 0 mA), 1.55% off |
+| 100 us | 0.018 V/us | within 0.27% |
+
+From `signoff sim signoff/ldo.toml line_step --corner tt,ss_cold,ff_hot
+--samples 0 --at vdd=3.6 --at edge=1u,10u,30u,100u --at iload=0,3m` at
+commit 61cdf59, without mismatch.
+
+Every figure below is taken at three corners:
 
 | Corner | Process | VIN | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -344,7 +365,8 @@ Operation at VIN above 3.3 V therefore relies on the devices tolerating
 ## Not characterised
 
 - Start-up into a load.
-- Supply transients (steps or ramps on VIN while the regulator regulates).
+- VIN moves other than between 1.8 and 3.6 V at 0 and 3 mA, and VIN moves
+  with mismatch or at the crossing corners.
 - Load steps other than 0.1 to 3 mA with 1 us and 200 ns edges, loads above
   3 mA and a short circuit at VOUT.
 - Output noise at loads other than 3 mA, and with mismatch.
