@@ -37,7 +37,7 @@ undershoot. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-From `.ci/run` on a clean clone with an empty HOME at commit a3a54a2, which
+From `.ci/run` on a clean clone with an empty HOME at commit a0cdf9b, which
 runs `signoff run signoff/ldo.toml` and then `signoff run
 signoff/ldo_core.toml` (three corners, 10 or 30 mismatch samples where a row
 asks for them). Every bench simulates the extracted core, with its fingers
@@ -53,10 +53,10 @@ flow rows come from the flow's routed design. `signoff/ldo.toml` ends
 corner, supply and sample of a row, and for a 3-sigma row over the mean -3
 and +3 sigma of each corner. Rows below the specification's are the
 project's own (off state, late bias, TM edge, phase margin with the test
-buffer on, device voltage, noise, fast load step, the model's own
-undershoot and PSRR), and the last table is the core's own configuration. In 58 of
-the 90 accuracy runs an operating point came from ngspice's transient
-fallback, which the sign-off notes. The PSRR row at 1 MHz is the
+buffer on, device voltage, noise, fast load step, VIN slew, the model's
+own undershoot and PSRR), and the last table is the core's own
+configuration. In 58 of the 90 accuracy runs an operating point came from
+ngspice's transient fallback, which the sign-off notes. The PSRR row at 1 MHz is the
 specification's stretch row and is met, 23.4 to 25.7 dB over its 60 runs.
 
 The planted faults stand in the run's `faults` group. All but one are caught:
@@ -102,6 +102,7 @@ The planted faults stand in the run's `faults` group. All but one are caught:
 | Output noise from 100 Hz to 1 MHz at 3 mA, no worse than before the noise work | at most 140.8 | uV | 102.06 | ss_cold | 102.06 | ss_cold | met | extracted core |
 | Output noise from 100 Hz to 1 MHz at 3 mA, no worse than before the noise work | at most 202.39 | uV | 146.91 | ff_hot | 146.91 | ff_hot | met | extracted core |
 | Output within 1.08 to 1.32 V for a 0.1 to 3 mA step with 200 ns edges, and back | 0 to 120 | mV | 53.385 | ss_cold vdd=3.6 | 93.027 | ff_hot vdd=1.6 | met | extracted core |
+| Output within 1.2 V +/-2% while VIN moves from 1.8 to 3.6 V and back at 0.06 V/us (30 us edges), at 0 and 3 mA | 0 to 2 | % | 0.1365 | ff_hot edge=30u iload=3m vdd=3.6 | 1.5488 | ss_cold edge=30u iload=0 vdd=3.6 | met | extracted core |
 | Undershoot of the Verilog-A model for the 0.1 to 3 mA step with 1 us edges, parameters from block runs at the corner | 0 to 150 | mV | 17.152 | ss_cold | 28.791 | ff_hot | met | Verilog-A model against the transistors |
 | PSRR of the Verilog-A model at 1 MHz and 3 mA, parameters from block runs at the corner | at least 20 | dB | 24.85 | ss_cold | 25.81 | tt | met | Verilog-A model against the transistors |
 
@@ -359,22 +360,17 @@ Two commands do all the set-up on a fresh machine:
 
 CI (`.ci/run`) runs `make sim` and then `make check` on its clean clone.
 
-On 8 cores `.ci/run` took 1051 s (17.5 minutes) at commit 0d0fa13, with
-122 minutes of CPU time (121 min 40 s, `user` of `time .ci/run`): 789 s for
-the specification rows of `signoff/ldo.toml`, 74 s for its four planted
-faults and 113 s for the core's own configuration. The last run, at commit
-a538894, after comment-only changes to ldo_ea and ldo_hcc and the
-compensation fault's patch made again on them, took 1090 s (18.2 minutes)
-and 127 minutes of CPU time (127 min 30 s), with the same verdicts. The
-last run, at commit a3a54a2 with the model's PSRR row and the filter
-capacitor fault added, took 1136 s (18.9 minutes) and 127 minutes of CPU
-time (126 min 54 s): 812 s for the specification rows and 147 s for the
-five planted faults of `signoff/ldo.toml`, four of them caught, and the
-core's own configuration ended `SIGNOFF PASS` with its layout fault
-caught. The run before the
-cleaner-rail changes took 1148 s and 134 minutes of CPU time. The start-up
-and function decks now run at a trtol of 1 (see the design failures,
-convergence), and the extracted core has one device more.
+On 8 cores the last `.ci/run`, at commit a0cdf9b, took 1525 s (25.4
+minutes) and 167 minutes of CPU time (167 min 6 s, `user` of `time
+.ci/run`): 1066 s for the specification rows and 188 s for the five planted
+faults of `signoff/ldo.toml`, and 175 s for the core's own configuration.
+The run at commit a3a54a2, before the VIN slew row, took 1136 s and 127
+minutes of CPU time, with 812 s for the specification rows and 147 s for
+the same five faults. The six runs of the VIN slew row took 44 to 51 s
+each, and the faults, whose runs did not change between the two commits,
+took 188 s against 147 s, so most of the rise came from the host.
+The start-up and function decks run at a trtol of 1 (see the design
+failures, convergence).
 
 `make plots` runs the load-step, stability, PSRR, start-up and readout
 testbenches at tt, ss_cold and ff_hot without mismatch and draws the

@@ -142,10 +142,11 @@ RUN_FOLDER COMMIT` from the run's `spec/values.csv` and `report.json`.
 | Output noise from 100 Hz to 1 MHz at 3 mA, no worse than before the noise work | at most 140.8 | uV | 102.1 | ss_cold |  | no tt run | 102.1 | ss_cold | met |
 | Output noise from 100 Hz to 1 MHz at 3 mA, no worse than before the noise work | at most 202.39 | uV | 146.9 | ff_hot |  | no tt run | 146.9 | ff_hot | met |
 | Output within 1.08 to 1.32 V for a 0.1 to 3 mA step with 200 ns edges, and back | 0 to 120 | mV | 53.38 | ss_cold vdd=3.6 | 66.6 | tt nominal, mean at vdd=1.6 and vdd=3.6 | 93.03 | ff_hot vdd=1.6 | met |
+| Output within 1.2 V +/-2% while VIN moves from 1.8 to 3.6 V and back at 0.06 V/us (30 us edges), at 0 and 3 mA | 0 to 2 | % | 0.1365 | ff_hot edge=30u iload=3m vdd=3.6 | 0.2353 | tt nominal, mean at edge=30u iload=0 vdd=3.6 and edge=30u iload=3m vdd=3.6 | 1.549 | ss_cold edge=30u iload=0 vdd=3.6 | met |
 | Undershoot of the Verilog-A model for the 0.1 to 3 mA step with 1 us edges, parameters from block runs at the corner | 0 to 150 | mV | 17.15 | ss_cold | 20.19 | tt nominal | 28.79 | ff_hot | met |
 | PSRR of the Verilog-A model at 1 MHz and 3 mA, parameters from block runs at the corner | at least 20 | dB | 24.85 | ss_cold | 25.81 | tt nominal | 25.81 | tt | met |
 
-From `signoff/ldo.toml`, run folder `build/signoff/ldo` of `.ci/run`, commit a3a54a2 (extracted core, routed logic, the other blocks from their schematics).
+From `signoff/ldo.toml`, run folder `build/signoff/ldo` of `.ci/run`, commit a0cdf9b (extracted core, routed logic, the other blocks from their schematics).
 
 The device voltage row is open because of the 3.6 V exposure described
 below, and the noise row at tt because the output noise is 116.9 uVrms
